@@ -1,0 +1,45 @@
+.subckt bias VDD VSS IREF MODE VCM VTUNE IB_LNA IB_CMP IB_RAMP
+
+* REFERENCE MIRROR
+xn0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ ten units of 100 nA, moderate inversion near 0.58 V
+xn1 PD IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ 1 uA into the PMOS diode
+xp0 PD PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ ten PMOS units of 100 nA
+
+* CURRENT OUTPUTS
+xp1 IB_LNA PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=10 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ 1.0 uA
+xp2 IB_CMP PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=5 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ 0.5 uA
+xp3 IB_RAMP PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ 0.1 uA, one unit
+
+* COMMON-MODE REFERENCE
+xpv1 VCM VCM VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58            $ equal diodes, each well at its own source, so VCM is VDD/2
+xpv2 VSS VSS VCM VCM sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58            $ copy of xpv1
+xcv VCM VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                                 $ 0.8 pF holds VCM against the SETTLE and CMFB kicks
+
+* MODE
+xpm MODEB MODE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xnm MODEB MODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* REPLICA
+* The replica follower and PMOS copy one pseudo-resistor unit at zero signal. In LFP mode the replica
+* follower is sunk by 50 sinks instead of one, so each unit follower carries 50 times less current
+* than the replica's. The unit conductance falls by about 150, because the PMOS slope factor is lower than the NMOS one.
+xmfr VDD VCM GR GR sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42          $ copy of the unit follower, deep n-well, body at source
+xmsa GA VTUNE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42       $ copy of the unit sink
+xswa GA MODE GR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42        $ AP selects one sink
+xmsl GL VTUNE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=50 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 50 copies of the unit sink, about 150 times less unit conductance
+xswl GL MODEB GR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ LFP selects the bank
+xmr D GR VCM VCM sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=13 ad=0.12 as=0.12 pd=1.42 ps=1.42        $ thirteen units share the replica current
+
+* REPLICA LOOP
+xnd D D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42              $ small diode keeps the pole at D above 50 kHz
+xnx X D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42          $ four times the replica current
+xnr PR IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ 100 nA
+xpr PR PR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=25 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ 25 units, 4 nA each
+xpx X PR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58                $ 4 nA target, four times 1 nA
+xcx X VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                                   $ dominant pole of the loop
+
+* VTUNE BUFFER
+xnb VDD X VTUNE VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ follower keeps VTUNE stiff against the unit sinks' gate charge
+xnbs VTUNE IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ 100 nA
+
+.ends

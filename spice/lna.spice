@@ -1,0 +1,49 @@
+.include ota.spice
+.include pseudores.spice
+.include mim_arrays.spice
+
+.subckt lna VDD VSS INP INN OUTP OUTN VCM VTUNE IBIAS SETTLE
+
+* AMPLIFIER
+xota VDD VSS GP GN OUTP OUTN VCM IBIAS ota
+
+* INPUT CAPACITORS
+xc1p GP INP mim_bank_100                                   $ C1, 20 pF, top plates on the OTA input
+xc1n GN INN mim_bank_100                                   $ copy of xc1p
+
+* FEEDBACK CAPACITORS
+xc2p GP OUTN sky130_fd_pr__cap_mim_m3_1 w=10 l=10          $ C2, one unit, so the gain is a count of 100 against 1
+xc2n GN OUTP sky130_fd_pr__cap_mim_m3_1 w=10 l=10          $ copy of xc2p
+
+* FEEDBACK RESISTORS
+* Four units in series keep each pair within about 60 mV at full-scale swing, so the
+* conductance moves by less than 1.5 times.
+xrp1 GP RP1 VTUNE VDD VSS pseudores
+xrp2 RP1 RP2 VTUNE VDD VSS pseudores
+xrp3 RP2 RP3 VTUNE VDD VSS pseudores
+xrp4 RP3 OUTN VTUNE VDD VSS pseudores
+xrn1 GN RN1 VTUNE VDD VSS pseudores
+xrn2 RN1 RN2 VTUNE VDD VSS pseudores
+xrn3 RN2 RN3 VTUNE VDD VSS pseudores
+xrn4 RN3 OUTP VTUNE VDD VSS pseudores
+
+* LOAD CAPACITORS
+xclp OUTP VSS mim_bank_25                                  $ 5 pF, five hold capacitors, sets the low-pass corner and the common-mode load
+xcln OUTN VSS mim_bank_25                                  $ copy of xclp
+
+* SETTLE SWITCHES
+* Each switch closes the OTA input onto the output that feeds it back, so the offset
+* is stored on C1 and the outputs start near VCM when SETTLE falls.
+xsp GP SETTLE OUTN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ small, 0.1 fC of channel charge on 20 pF
+xsn GN SETTLE OUTP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ copy of xsp
+
+* WIRE ESTIMATES
+* Replaced by the extraction once the core is drawn.
+cwgp GP VSS 30f
+cwgn GN VSS 30f
+cwop OUTP VSS 40f
+cwon OUTN VSS 40f
+cwfp GP OUTN 1f                                            $ coupling across C2
+cwfn GN OUTP 1f
+
+.ends
