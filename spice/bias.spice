@@ -28,18 +28,16 @@ xmsa GA VTUNE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42
 xswa GA MODE GR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42        $ AP selects one sink
 xmsl GL VTUNE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=50 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 50 copies of the unit sink, about 150 times less unit conductance
 xswl GL MODEB GR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ LFP selects the bank
-xmr D GR VCM VCM sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=13 ad=0.12 as=0.12 pd=1.42 ps=1.42        $ thirteen units share the replica current
+xmr D GR VCM VCM sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=20 ad=0.12 as=0.12 pd=1.42 ps=1.42        $ twenty unit copies share 2 nA, 100 pA each
 
 * REPLICA LOOP
-xnd D D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42              $ small diode keeps the pole at D above 50 kHz
-xnx X D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 m=4 ad=0.12 as=0.12 pd=1.42 ps=1.42          $ four times the replica current
-xnr PR IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58             $ 100 nA
-xpr PR PR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=25 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ 25 units, 4 nA each
-xpx X PR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58                $ 4 nA target, four times 1 nA
-xcx X VSS sky130_fd_pr__cap_mim_m3_1 w=20 l=20                                                   $ dominant pole of the loop
-
-* VTUNE BUFFER
-xnb VDD X VTUNE VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ follower keeps VTUNE stiff against the unit sinks' gate charge
-xnbs VTUNE IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ 100 nA
+* VTUNE is the loop's only high-impedance node, and the sinks' gates are its capacitance.
+* The mirror at D is short and small, because its pole must stay far above the loop's
+* crossover near 80 kHz.
+xnd D D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42               $ diode for the replica current
+xnx VTUNE D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42       $ eight times the replica current
+xnr PR IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ 100 nA
+xpr PR PR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=25 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ 25 units, 4 nA each
+xpx VTUNE PR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ 16 nA, eight times the 2 nA target
 
 .ends

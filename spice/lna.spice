@@ -3,9 +3,16 @@
 .include mim_arrays.spice
 
 .subckt lna VDD VSS INP INN OUTP OUTN VCM VTUNE IBIAS SETTLE
+xloop VDD VSS INP INN OUTP OUTN VCM VTUNE IBIAS SETTLE GP GN GP GN CMC CMC lna_loops
+.ends
+
+* The loop bench breaks the differential loop between GP/GN and the OTA gates AP/AN,
+* and the common-mode loop between the CMFB output CMCO and the output sinks' gates CMCI.
+.subckt lna_loops VDD VSS INP INN OUTP OUTN VCM VTUNE IBIAS SETTLE GP GN AP AN CMCO CMCI
 
 * AMPLIFIER
-xota VDD VSS GP GN OUTP OUTN VCM IBIAS ota
+xcore VDD VSS AP AN OUTP OUTN CMCI IBIAS ota_core
+xcmfb VDD VSS OUTP OUTN VCM IBIAS CMCO cmfb
 
 * INPUT CAPACITORS
 xc1p GP INP mim_bank_100                                   $ C1, 20 pF, top plates on the OTA input

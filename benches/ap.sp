@@ -1,0 +1,58 @@
+ap band corners and input-referred noise
+.include $ROOT/spice/afe.spice
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+iref vdd iref 1u
+
+* ELECTRODES
+vsp sp 0 dc 0 ac 0.5
+vsn sn 0 dc 0 ac -0.5
+rsp sp ep 10k noisy=0
+rsn sn en 10k noisy=0
+cep ep inp 100n
+cen en inn 100n
+rep ep inp 100meg noisy=0
+ren en inn 100meg noisy=0
+
+* CONTROL, TRACKING
+vmode mode 0 {vdd}
+vsettle settle 0 0
+vtrk trk 0 {vdd}
+vrst rst 0 {vdd}
+vstep step 0 0
+vramp ramp 0 0
+xafe vdd 0 inp inn iref mode settle trk rst step ramp comp afe
+
+.control
+set num_threads=1
+op
+let vtune_v = v(xafe.vtune)
+let input_offset_mv = 1000*(v(xafe.xlna.gp) - v(xafe.vcm))
+let output_offset_mv = 1000*(v(xafe.outp) - v(xafe.outn))
+echo "vtune_v = $&vtune_v"
+echo "input_node_minus_vcm_mv = $&input_offset_mv"
+echo "output_offset_mv = $&output_offset_mv"
+
+ac dec 20 1 1meg
+let gain = db(v(xafe.outp) - v(xafe.outn))
+meas ac gain_peak_db max gain
+let corner_level = gain_peak_db - 3
+meas ac hp_hz when gain=corner_level rise=1
+meas ac lp_hz when gain=corner_level fall=last
+if hp_hz lt 1 or lp_hz lt 1
+  echo "ap: measure failed"
+  quit 1
+end
+echo "hp_hz = $&hp_hz"
+echo "lp_hz = $&lp_hz"
+
+* The noise is an estimate from .noise, integrated from 300 Hz to 5 kHz and referred
+* to the input by the mid-band gain.
+noise v(xafe.outp, xafe.outn) vsp dec 20 300 5000
+setplot noise2
+let gain_mid = 10^(ac1.gain_peak_db/20)
+let noise_uvrms = 1e6*onoise_total/gain_mid
+echo "noise_uvrms = $&noise_uvrms"
+.endc
+.end

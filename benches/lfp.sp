@@ -1,0 +1,51 @@
+lfp band gain and high-pass corner
+.include $ROOT/spice/afe.spice
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+iref vdd iref 1u
+
+* ELECTRODES
+vsp sp 0 dc 0 ac 0.5
+vsn sn 0 dc 0 ac -0.5
+rsp sp ep 10k
+rsn sn en 10k
+cep ep inp 100n
+cen en inn 100n
+rep ep inp 100meg
+ren en inn 100meg
+
+* CONTROL, TRACKING
+vmode mode 0 0
+vsettle settle 0 0
+vtrk trk 0 {vdd}
+vrst rst 0 {vdd}
+vstep step 0 0
+vramp ramp 0 0
+xafe vdd 0 inp inn iref mode settle trk rst step ramp comp afe
+
+.control
+set num_threads=1
+save v(xafe.outp) v(xafe.outn) v(xafe.vtune) v(xafe.vcm) v(xafe.xlna.gp) v(xafe.xlna.gn) i(vdd)
+op
+let vtune_v = v(xafe.vtune)
+let input_offset_mv = 1000*(v(xafe.xlna.gp) - v(xafe.vcm))
+let output_offset_mv = 1000*(v(xafe.outp) - v(xafe.outn))
+echo "vtune_v = $&vtune_v"
+echo "input_node_minus_vcm_mv = $&input_offset_mv"
+echo "output_offset_mv = $&output_offset_mv"
+
+ac dec 20 0.01 1meg
+let gain = db(v(xafe.outp) - v(xafe.outn))
+meas ac gain_1k_db find gain at=1k
+meas ac gain_peak_db max gain
+let corner_level = gain_peak_db - 3
+meas ac hp_hz when gain=corner_level rise=1
+if gain_1k_db lt 1 or hp_hz lt 1e-6
+  echo "lfp: measure failed"
+  quit 1
+end
+echo "gain_1k_db = $&gain_1k_db"
+echo "hp_hz = $&hp_hz"
+.endc
+.end

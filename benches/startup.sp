@@ -1,0 +1,78 @@
+bias and lna start-up after a supply ramp, and vtune after a change of mode
+.include $ROOT/spice/afe.spice
+
+* SUPPLY RAMP
+* 0 to VDD in 10 us from 1 us, so it reaches 90% at 10 us.
+vdd vdd 0 pwl(0 0 1u 0 11u {vdd})
+iref vdd iref 1u
+
+* ELECTRODES
+vsp sp 0 0
+vsn sn 0 0
+rsp sp ep 10k
+rsn sn en 10k
+cep ep inp 100n
+cen en inn 100n
+rep ep inp 100meg
+ren en inn 100meg
+
+* CONTROL
+* The controller holds TRK, RST and SETTLE high through reset and SETTLE for one
+* more frame, so SETTLE falls at 75 us. MODE goes to AP at 150 us and back at 300 us.
+vsettle_gate settle_gate 0 pwl(0 1 75u 1 75.005u 0)
+vmode_gate mode_gate 0 pwl(0 0 150u 0 150.005u 1 300u 1 300.005u 0)
+bsettle settle 0 v = v(vdd) * v(settle_gate)
+bmode mode 0 v = v(vdd) * v(mode_gate)
+vstep step 0 0
+vramp ramp 0 0
+xafe vdd 0 inp inn iref mode settle vdd vdd step ramp comp afe
+
+.control
+set num_threads=1
+save v(vdd) v(xafe.vtune) v(xafe.vcm) v(xafe.ib_lna) v(xafe.ib_cmp) v(xafe.ib_ramp)
++ v(xafe.outp) v(xafe.outn) v(xafe.xlna.gp) v(xafe.xlna.gn)
+tran 20n 450u 0 100n
+
+let t90 = 10u
+let input_cm = (v(xafe.xlna.gp) + v(xafe.xlna.gn)) / 2
+let output_cm = (v(xafe.outp) + v(xafe.outn)) / 2
+
+* SETTLED AT 150 US
+* Bias currents are read as their diode voltages: 2 mV is 5% of the current.
+let settle_last = t90
+foreach signal xafe.ib_lna xafe.ib_cmp xafe.ib_ramp xafe.vtune input_cm output_cm
+  if $signal = input_cm or $signal = output_cm
+    let band = 0.02
+  else
+    let band = 0.002
+  end
+  if $signal = xafe.vtune
+    let band = 0.01
+  end
+  meas tran final_value find v($signal) at=149u
+  let outside = (abs(v($signal) - final_value) gt band) + (time lt t90)
+  meas tran last_outside when outside=0.5 fall=last to=149u
+  let signal_us = 1e6 * (last_outside - t90)
+  echo "settle_$signal = $&signal_us"
+  if last_outside gt settle_last
+    let settle_last = last_outside
+  end
+end
+let settle_us = 1e6 * (settle_last - t90)
+echo "settle_us = $&settle_us"
+
+* VTUNE AFTER A CHANGE OF MODE
+meas tran vtune_ap find v(xafe.vtune) at=299u
+meas tran vtune_lfp find v(xafe.vtune) at=449u
+let outside_ap = (abs(v(xafe.vtune) - vtune_ap) gt 0.01) + (time lt 150u)
+let outside_lfp = (abs(v(xafe.vtune) - vtune_lfp) gt 0.01) + (time lt 300u)
+meas tran ap_last when outside_ap=0.5 fall=last to=299u
+meas tran lfp_last when outside_lfp=0.5 fall=last to=449u
+let mode_to_ap_us = 1e6 * (ap_last - 150u)
+let mode_to_lfp_us = 1e6 * (lfp_last - 300u)
+echo "mode_to_ap_us = $&mode_to_ap_us"
+echo "mode_to_lfp_us = $&mode_to_lfp_us"
+echo "vtune_ap_v = $&vtune_ap"
+echo "vtune_lfp_v = $&vtune_lfp"
+.endc
+.end
