@@ -2,6 +2,7 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 YOSYS ?= yosys
 PYTHON ?= python3
+NGSPICE ?= ngspice
 BUILD := build
 
 RTL := rtl/controller.sv
@@ -12,10 +13,16 @@ BENCHES := controller_tb controller_reset_tb controller_reset_tb_gates
 all: cosim $(BENCHES:%=$(BUILD)/%.vvp)
 
 # CO-SIMULATION
-cosim: $(BUILD)/controller_cosim.vvp
+# ngspice runs the controller as a Verilator model. Its Icarus shim cannot roll back
+# after a rejected analog step and reports a time reversal, which voids the run.
+# vlnggen takes one .v file and names the library after it.
+cosim: $(BUILD)/cosim/controller_cosim.so
 
-$(BUILD)/controller_cosim.vvp: rtl/controller_cosim.sv $(RTL) | $(BUILD)
-	$(IVERILOG) -g2012 -Wall -s controller_cosim -o $@ $^
+$(BUILD)/cosim/controller_cosim.so: $(RTL) rtl/controller_cosim.sv
+	rm -rf $(BUILD)/cosim && mkdir -p $(BUILD)/cosim
+	cat $^ > $(BUILD)/cosim/controller_cosim.v
+	cd $(BUILD)/cosim && $(NGSPICE) vlnggen controller_cosim.v > vlnggen.log 2>&1
+	test -f $@ || (cat $(BUILD)/cosim/vlnggen.log; exit 1)
 
 # LOGIC BENCHES
 # The reset test also runs on a generic gate netlist, because an if statement

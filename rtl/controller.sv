@@ -106,20 +106,24 @@ module controller (
     end
 
   // SETTLE
-  // SETTLE falls only at a frame start. A frame whose last clock has SETTLE low
-  // has therefore had it low throughout.
+  // SETTLE falls only at a frame start. The frame that starts with its fall is
+  // not converted, because the LNA is still settling from the switches' release
+  // at its hold edge. A code is good once SETTLE has been low for two frames.
   logic settle_extend;  // hold SETTLE through the next whole frame
-  logic code_good;  // the last frame converted with SETTLE low
+  logic settle_before;  // SETTLE during the frame before the last
+  logic code_good;  // the last frame converted with SETTLE low since a frame start
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
       settle        <= 1'b1;
       settle_extend <= 1'b0;
+      settle_before <= 1'b1;
       code_good     <= 1'b0;
     end else if (frame_end) begin
       settle        <= settle_extend || mode_changed;
       settle_extend <= 1'b0;
-      code_good     <= !settle && !mode_changed;
+      settle_before <= settle;
+      code_good     <= !settle && !settle_before && !mode_changed;
     end else if (mode_changed) begin
       settle        <= 1'b1;
       settle_extend <= 1'b1;

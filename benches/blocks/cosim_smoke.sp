@@ -25,7 +25,7 @@ abridge_out [d_trk d_ramp d_settle d_data7 d_data6 d_data5 d_data4 d_data3 d_dat
 
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=2n t_fall=2n
-.model controller d_cosim simulation="ivlng" delay=500p sim_args=["$ROOT/build/controller_cosim.vvp"]
+.model controller d_cosim simulation="$ROOT/build/cosim/controller_cosim.so" delay=500p
 
 .control
 set num_threads=1

@@ -117,7 +117,7 @@ module controller_tb;
     for (int f = 0; f < MaxFrames; f++) begin
       ramp_end[f] = FrameClocks;
       code[f]     = 255;
-      good[f]     = f > 0;
+      good[f]     = f > 1;
     end
     for (int a = 0; a < MaxFrames * FrameClocks; a++) settle_expected[a] = a < FrameClocks;
     phase = Running;
@@ -143,13 +143,15 @@ module controller_tb;
   endtask
 
   // SETTLE rises three clocks after MODE changes and stays high through the
-  // frame after the one in which the change is seen.
+  // frame after the one in which the change is seen. The frame that starts with
+  // its fall gives no code either.
   task automatic toggle_mode(input int a, input real offset);
     int seen;
     seen = (a + 2) / FrameClocks;
     for (int b = a + 3; b < (seen + 2) * FrameClocks; b++) settle_expected[b] = 1'b1;
     good[seen]   = 1'b0;
     good[seen+1] = 1'b0;
+    good[seen+2] = 1'b0;
     wait_clock(a, offset);
     mode = !mode;
   endtask
