@@ -14,13 +14,13 @@ CLOCK = 156.25e-9
 
 
 def test_smoke_deck_code_and_hold_edge(tmp_path):
-    design = ROOT / "build" / "controller_cosim.vvp"
-    assert design.exists(), "build/controller_cosim.vvp is missing: run make first"
+    design = ROOT / "build" / "cosim" / "controller_cosim.so"
+    assert design.exists(), "build/cosim/controller_cosim.so is missing: run make first"
 
-    # ngspice lowers the case of the path in sim_args, so the design is linked
-    # into the run folder and reached by a relative path.
-    (tmp_path / "build").mkdir()
-    (tmp_path / "build" / design.name).symlink_to(design)
+    # The model is linked into the run folder and reached by a relative path, so
+    # the deck runs in plain ngspice.
+    (tmp_path / "build" / "cosim").mkdir(parents=True)
+    (tmp_path / "build" / "cosim" / design.name).symlink_to(design)
     deck = (ROOT / "benches" / "blocks" / "cosim_smoke.sp").read_text().replace("$ROOT", ".")
     (tmp_path / "smoke.sp").write_text(deck)
     done = subprocess.run(["ngspice", "-b", "smoke.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
@@ -30,11 +30,12 @@ def test_smoke_deck_code_and_hold_edge(tmp_path):
     assert not re.search(r"(?m)^\s*error", log, re.I), log
     assert re.search(r"(?m)^smoke_code = 173$", log), log
 
-    # Frame 0 starts at clock edge 8 and its SETTLE code is dropped, so the one
-    # code is placed at the hold edge of frame 1 (edge 356). The clock edge is
+    # Frame 0 starts at clock edge 8. The codes of the SETTLE frame and of the
+    # frame that starts as SETTLE falls are dropped, so the one code is placed at
+    # the hold edge of frame 2 (edge 676). The clock edge is
     # at 1 ns, then the bridges and the design add 1.6 ns.
     samples = read_wrdata(tmp_path / "cosim_smoke.txt", 1.8)
     assert len(samples) == 1
     hold, code = samples[0]
     assert code == 173
-    assert hold == pytest.approx(356 * CLOCK + 2.6e-9, abs=0.5e-9)
+    assert hold == pytest.approx(676 * CLOCK + 2.6e-9, abs=0.5e-9)

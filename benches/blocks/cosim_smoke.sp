@@ -5,17 +5,17 @@ controller co-simulation smoke test, one code through the bridges
 
 * CLOCK, RESET, MODE AND COMP
 * Reset is released between clock edges 6 and 7, so frame 0 starts at edge 8.
-* COMP falls in the middle of ramp clock 173 of frame 1 (edge 565) and once
-* in the SETTLE frame, whose code must not appear.
+* COMP falls once in the SETTLE frame and in ramp clock 100 of frame 1, whose
+* codes must not appear, and in the middle of ramp clock 173 of frame 2 (edge 885).
 vsup vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 0 2n 2n {period/2-2n} {period})
 vrst rst_n 0 pwl(0 0 1u 0 1.002u {vdd})
 vmode mode 0 {vdd}
-vcomp comp 0 pwl(0 {vdd} 16.4u {vdd} 16.402u 0 53u 0 53.002u {vdd} 88.36u {vdd} 88.362u 0)
+vcomp comp 0 pwl(0 {vdd} 16.4u {vdd} 16.402u 0 53u 0 53.002u {vdd} 76.95u {vdd} 76.952u 0
++ 102.8u 0 102.802u {vdd} 138.36u {vdd} 138.362u 0)
 
 * CONTROLLER
-* signoff replaces $ROOT with the project root, so the deck is run by signoff
-* sim. ngspice passes the path to Icarus in lower case.
+* signoff replaces $ROOT with the project root, so the deck is run by signoff sim.
 abridge_in [clk rst_n mode comp] [d_clk d_rst_n d_mode d_comp] to_digital
 adut [d_clk d_rst_n d_mode d_comp]
 + [d_trk d_rst d_step d_ramp d_settle d_data7 d_data6 d_data5 d_data4 d_data3 d_data2 d_data1 d_data0 d_valid]
@@ -30,7 +30,7 @@ abridge_out [d_trk d_ramp d_settle d_data7 d_data6 d_data5 d_data4 d_data3 d_dat
 .control
 set num_threads=1
 save v(vdd) v(trk) v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)
-tran 10n 102u
+tran 10n 152u
 
 * WAVEFORMS FOR THE DECODER
 set wr_singlescale
@@ -52,7 +52,7 @@ end
 
 * ONE VALID ONLY
 let valid_high = v(valid) gt half
-meas tran valid_time integ valid_high from=0 to=102u
+meas tran valid_time integ valid_high from=0 to=152u
 let pulses = valid_time / 156.25e-9
 echo "smoke_code = $&code"
 if code <> 173
