@@ -24,6 +24,10 @@ vstep step 0 0
 vramp ramp 0 0
 xafe vdd 0 inp inn iref mode settle trk rst step ramp comp afe
 
+* The input nodes reach their bias only through the pseudo-resistors, which the
+* operating point search cannot follow in the LFP band, so it is started at VCM.
+.nodeset v(xafe.xlna.gp)={vdd/2} v(xafe.xlna.gn)={vdd/2} v(xafe.outp)={vdd/2} v(xafe.outn)={vdd/2}
+
 .control
 set num_threads=1
 save v(xafe.outp) v(xafe.outn) v(xafe.vtune) v(xafe.vcm) v(xafe.xlna.gp) v(xafe.xlna.gn) i(vdd)

@@ -209,6 +209,8 @@ def main(argv=None):
     parser.add_argument("--frequency", type=float, default=1e3, help="Hz")
     parser.add_argument("--ideal", type=float, default=102.4, help="ideal amplitude, codes")
     parser.add_argument("--max-edge", type=float, default=20e-9, help="longest edge between logic levels, s")
+    parser.add_argument("--ratio-range", type=float, nargs=2, metavar=("LOW", "HIGH"),
+                        help="fail unless amplitude_ratio lies in this range")
     options = parser.parse_args(argv)
 
     try:
@@ -217,6 +219,11 @@ def main(argv=None):
         samples = read_wrdata(options.wrdata, options.vdd, options.max_edge)
         fit = fit_sine([time for time, _ in samples], [code for _, code in samples],
                        options.frequency, options.t0, options.ideal)
+        if options.ratio_range:
+            low, high = options.ratio_range
+            if not low <= fit.amplitude_ratio <= high:
+                raise SineFitError(f"amplitude ratio {fit.amplitude_ratio:.4f} lies outside {low} to {high}, "
+                                   "so the channel does not follow its input")
     except SineFitError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -251,3 +251,13 @@ def test_command_fails(tmp_path, case):
     done = run_command(*arguments)
     assert done.returncode != 0
     assert "amplitude_ratio" not in done.stdout
+
+
+@pytest.mark.parametrize("gain, passes", [(0.95, True), (0.5, False), (1.9, False), (-0.95, False)])
+def test_command_ratio_range(tmp_path, gain, passes):
+    times, codes = sine_codes(gain, 0.0)
+    path = write_wrdata(tmp_path / "run.txt", frame_waveforms([None] + list(codes)))
+    done = run_command(path, "--t0", FRAME, "--vdd", 1.8, "--ratio-range", 0.8, 1.2)
+
+    assert (done.returncode == 0) == passes, done.stderr
+    assert ("residual_lsb" in done.stdout) == passes

@@ -1,0 +1,56 @@
+ap band at full-scale swing
+.include $ROOT/spice/afe.spice
+
+* SUPPLY AND REFERENCE
+vdd vdd 0 {vdd}
+iref vdd iref 1u
+
+* ELECTRODES
+* A full-scale 1 kHz sine, 5 mV differential, 0.25 V a side at the LNA outputs.
+vsp sp 0 dc 0 sin(0 2.5m 1k) ac 0.5
+vsn sn 0 dc 0 sin(0 -2.5m 1k) ac -0.5
+rsp sp ep 10k
+rsn sn en 10k
+cep ep inp 100n
+cen en inn 100n
+rep ep inp 100meg
+ren en inn 100meg
+
+* CONTROL, AP BAND, TRACKING
+vmode mode 0 {vdd}
+vsettle settle 0 0
+vtrk trk 0 {vdd}
+vrst rst 0 {vdd}
+vstep step 0 0
+vramp ramp 0 0
+xafe vdd 0 inp inn iref mode settle trk rst step ramp comp afe
+
+* The input nodes reach their bias only through the pseudo-resistors, which the
+* operating point search cannot follow in the LFP band, so it is started at VCM.
+.nodeset v(xafe.xlna.gp)={vdd/2} v(xafe.xlna.gn)={vdd/2} v(xafe.outp)={vdd/2} v(xafe.outn)={vdd/2}
+
+.control
+set num_threads=1
+save v(xafe.outp) v(xafe.outn)
+ac lin 1 1k 1k
+let small_gain = abs(v(xafe.outp) - v(xafe.outn)) / 1
+
+* The high-pass corner settles within 3 ms. Four whole periods from 4 ms are kept,
+* and each harmonic is read by correlation at its own frequency.
+tran 2u 8m 4m 2u
+linearize v(xafe.outp) v(xafe.outn)
+let out = v(xafe.outp) - v(xafe.outn)
+let phase = 2 * pi * 1k * time
+let fundamental = 2 * sqrt(mean(out * sin(phase))^2 + mean(out * cos(phase))^2)
+let harmonics = 0
+foreach order 2 3 4 5 6 7 8 9 10
+  let harmonics = harmonics + 4 * (mean(out * sin($order * phase))^2 + mean(out * cos($order * phase))^2)
+end
+let thd_pct = 100 * sqrt(harmonics) / fundamental
+let large_gain = fundamental / 5m
+let gain_loss_db = db(ac1.small_gain) - db(large_gain)
+echo "large_signal_gain = $&large_gain"
+echo "gain_loss_db = $&gain_loss_db"
+echo "thd_pct = $&thd_pct"
+.endc
+.end
