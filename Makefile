@@ -8,7 +8,7 @@ BUILD := build
 RTL := rtl/controller.sv
 BENCHES := controller_tb controller_reset_tb controller_reset_tb_gates
 
-.PHONY: all cosim test clean
+.PHONY: all cosim test reset-bench clean
 
 all: cosim $(BENCHES:%=$(BUILD)/%.vvp)
 
@@ -45,6 +45,11 @@ test: all
 		echo "$$bench"; $(VVP) -n $(BUILD)/$$bench.vvp || exit 1; \
 	done
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+# Reset test on the RTL and on the gate netlist, printed as figures for sign-off.
+reset-bench: $(BUILD)/controller_reset_tb.vvp $(BUILD)/controller_reset_tb_gates.vvp
+	@$(VVP) -n $(BUILD)/controller_reset_tb.vvp
+	@$(VVP) -n $(BUILD)/controller_reset_tb_gates.vvp
 
 clean:
 	rm -f $(BUILD)/*.vvp $(BUILD)/controller_gates.v

@@ -23,7 +23,8 @@ rep ep inp 100meg
 ren en inn 100meg
 
 * LNA WITH ITS LOOPS OPEN
-vsettle settle 0 0
+vsettle_level settle_level 0 0
+bsettle settle 0 v = v(vdd) * v(settle_level)
 xlna vdd 0 inp inn outp outn vcm vtune iblna settle gp gn ap an cmco cmci lna_loops
 
 * INJECTION
@@ -37,17 +38,27 @@ vic cmci cmco dc 0 ac 0
 iic 0 cmci dc 0 ac 0
 
 * TRACK-AND-HOLD LOAD
-vtrk trk 0 {vdd}
+vtrk_level trk_level 0 1
+btrk trk 0 v = v(vdd) * v(trk_level)
 xth vdd 0 outp outn trk vdd vdd holdp holdn track_hold
 
 .control
 set num_threads=1
 let dm_worst = 180
 let cm_worst = 180
-* TRK starts high, then the hold state is run
-foreach state 1 0
-  if $state = 0
-    alter vtrk dc = 0
+* TRK high, TRK low, then both again with SETTLE high, which closes each OTA input
+* onto its output and makes the differential loop a unity-gain one.
+set states = ( trk1 trk0 settle_trk0 settle_trk1 )
+foreach index 1 2 3 4
+  set state = $states[$index]
+  if $index = 2
+    alter vtrk_level dc = 0
+  end
+  if $index = 3
+    alter vsettle_level dc = 1
+  end
+  if $index = 4
+    alter vtrk_level dc = 1
   end
 
   * DIFFERENTIAL, VOLTAGE THEN CURRENT
@@ -73,9 +84,9 @@ foreach state 1 0
   meas ac dm_phase_1k find loop_phase at=1k
   meas ac dm_loop_gain_1k_db find loop_mag at=1k
   let dm_pm = 180 + dm_phase - 360 * floor((dm_phase_1k + 180) / 360)
-  echo "dm_pm_trk$state = $&dm_pm"
-  echo "dm_crossover_hz_trk$state = $&dm_crossover_hz"
-  echo "dm_loop_gain_1k_db_trk$state = $&dm_loop_gain_1k_db"
+  echo "dm_pm_$state = $&dm_pm"
+  echo "dm_crossover_hz_$state = $&dm_crossover_hz"
+  echo "dm_loop_gain_1k_db_$state = $&dm_loop_gain_1k_db"
   if dm_pm lt dm_worst
     let dm_worst = dm_pm
   end
@@ -97,8 +108,8 @@ foreach state 1 0
   meas ac cm_phase find loop_phase at=cm_crossover_hz
   meas ac cm_phase_1k find loop_phase at=1k
   let cm_pm = 180 + cm_phase - 360 * floor((cm_phase_1k + 180) / 360)
-  echo "cm_pm_trk$state = $&cm_pm"
-  echo "cm_crossover_hz_trk$state = $&cm_crossover_hz"
+  echo "cm_pm_$state = $&cm_pm"
+  echo "cm_crossover_hz_$state = $&cm_crossover_hz"
   if cm_pm lt cm_worst
     let cm_worst = cm_pm
   end

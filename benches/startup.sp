@@ -39,27 +39,37 @@ let output_cm = (v(xafe.outp) + v(xafe.outn)) / 2
 
 * SETTLED AT 150 US
 * Bias currents are read as their diode voltages: 2 mV is 5% of the current.
+set signals = ( xafe.ib_lna xafe.ib_cmp xafe.ib_ramp xafe.vtune input_cm output_cm )
+set labels = ( ib_lna ib_cmp ib_ramp vtune input_cm output_cm )
+set bands = ( 0.002 0.002 0.002 0.01 0.02 0.02 )
 let settle_last = t90
-foreach signal xafe.ib_lna xafe.ib_cmp xafe.ib_ramp xafe.vtune input_cm output_cm
-  if $signal = input_cm or $signal = output_cm
-    let band = 0.02
-  else
-    let band = 0.002
-  end
-  if $signal = xafe.vtune
-    let band = 0.01
-  end
+let index = 1
+repeat 6
+  set signal = $signals[$&index]
+  set label = $labels[$&index]
+  set band = $bands[$&index]
   meas tran final_value find v($signal) at=149u
-  let outside = (abs(v($signal) - final_value) gt band) + (time lt t90)
+  let outside = (abs(v($signal) - final_value) gt $band) + (time lt t90)
   meas tran last_outside when outside=0.5 fall=last to=149u
   let signal_us = 1e6 * (last_outside - t90)
-  echo "settle_$signal = $&signal_us"
+  echo "settle_$label = $&signal_us"
   if last_outside gt settle_last
     let settle_last = last_outside
   end
+  let index = index + 1
 end
 let settle_us = 1e6 * (settle_last - t90)
 echo "settle_us = $&settle_us"
+
+* LNA AT THE END OF SETTLE
+meas tran input_at_release find v(xafe.xlna.gp) at=74.9u
+meas tran vcm_at_release find v(xafe.vcm) at=74.9u
+let output_difference_v = v(xafe.outp) - v(xafe.outn)
+meas tran output_difference find output_difference_v at=149u
+let input_minus_vcm_mv = 1000 * (input_at_release - vcm_at_release)
+let output_difference_mv = 1000 * output_difference
+echo "input_minus_vcm_at_release_mv = $&input_minus_vcm_mv"
+echo "output_difference_mv = $&output_difference_mv"
 
 * VTUNE AFTER A CHANGE OF MODE
 meas tran vtune_ap find v(xafe.vtune) at=299u

@@ -48,9 +48,9 @@ foreach order 2 3 4 5 6 7 8 9 10
 end
 let thd_pct = 100 * sqrt(harmonics) / fundamental
 let large_gain = fundamental / 5m
-let gain_loss_db = db(ac1.small_gain) - db(large_gain)
+let gain_change_db = abs(db(large_gain) - db(ac1.small_gain))
 echo "large_signal_gain = $&large_gain"
-echo "gain_loss_db = $&gain_loss_db"
+echo "gain_change_db = $&gain_change_db"
 echo "thd_pct = $&thd_pct"
 .endc
 .end
