@@ -8,7 +8,7 @@ BUILD := build
 RTL := rtl/controller.sv
 BENCHES := controller_tb controller_reset_tb controller_reset_tb_gates
 
-.PHONY: all cosim test reset-bench clean
+.PHONY: all cosim test typical blocks reset-bench clean
 
 all: cosim $(BENCHES:%=$(BUILD)/%.vvp)
 
@@ -45,6 +45,23 @@ test: all
 		echo "$$bench"; $(VVP) -n $(BUILD)/$$bench.vvp || exit 1; \
 	done
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+# WHOLE CHANNEL AT TYPICAL
+# A 1 kHz sine of 4 mV through the transistor channel and the co-simulated controller.
+CHANNEL_RUN := $(BUILD)/signoff/dawrel.sim.channel/spec/channel/tt
+
+typical: cosim
+	signoff sim signoff/dawrel.toml channel --corner tt
+	$(PYTHON) measure/sinefit.py $(CHANNEL_RUN)/channel_codes.txt --t0 51.25e-6 --vdd 1.8 --print-codes
+
+# BLOCK BENCHES
+# Each block's own bench at the three corners. These are not sign-off rows.
+BLOCK_BENCHES := pseudores_swing ota_open_loop adc_cmp adc_ramp adc_th adc_frame cosim_smoke
+
+blocks: cosim
+	@for bench in $(BLOCK_BENCHES); do for corner in tt ss_cold ff_hot; do \
+		signoff sim benches/blocks/blocks.toml $$bench --corner $$corner | head -1; \
+	done; done
 
 # Reset test on the RTL and on the gate netlist, printed as figures for sign-off.
 reset-bench: $(BUILD)/controller_reset_tb.vvp $(BUILD)/controller_reset_tb_gates.vvp

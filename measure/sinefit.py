@@ -211,6 +211,7 @@ def main(argv=None):
     parser.add_argument("--max-edge", type=float, default=20e-9, help="longest edge between logic levels, s")
     parser.add_argument("--ratio-range", type=float, nargs=2, metavar=("LOW", "HIGH"),
                         help="fail unless amplitude_ratio lies in this range")
+    parser.add_argument("--print-codes", action="store_true", help="list each code at its hold edge")
     options = parser.parse_args(argv)
 
     try:
@@ -228,6 +229,9 @@ def main(argv=None):
         print(f"error: {error}", file=sys.stderr)
         return 1
 
+    if options.print_codes:
+        for time, code in samples:
+            print(f"  hold edge {time * 1e6:9.3f} us   code {code:3d}")
     print(f"amplitude_ratio = {fit.amplitude_ratio:.5f}")
     print(f"residual_lsb = {fit.residual_lsb:.4f}")
     print(f"valid_codes = {fit.count}")

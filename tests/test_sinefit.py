@@ -261,3 +261,13 @@ def test_command_ratio_range(tmp_path, gain, passes):
 
     assert (done.returncode == 0) == passes, done.stderr
     assert ("residual_lsb" in done.stdout) == passes
+
+
+def test_command_lists_codes(tmp_path):
+    times, codes = sine_codes(0.95, 0.0)
+    path = write_wrdata(tmp_path / "run.txt", frame_waveforms([None] + list(codes)))
+    done = run_command(path, "--t0", FRAME, "--vdd", 1.8, "--print-codes")
+
+    assert done.returncode == 0, done.stderr
+    listed = [line.split() for line in done.stdout.splitlines() if line.strip().startswith("hold edge")]
+    assert [int(words[-1]) for words in listed] == [int(code) for code in codes]

@@ -1,0 +1,125 @@
+Design review
+=============
+
+The channel plan was reviewed before design work by reviewers who had no part in it and
+worked only from the requirements and the plan. They worked concrete cases by reading and
+arithmetic. A second review of the plan added cases S1 to S5 after the first circuits
+existed. Every fix keeps the specification's rows as they are. Where a finding changed
+the plan, the circuit follows the fix, and the run named last covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - 
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - R1
+     - A PMOS input pair needs about 1.0 V of source-gate voltage at 3 uA and ss, 0 C, so
+       with inputs at VCM = 0.81 V its source would sit above a 1.62 V supply.
+     - blocker
+     - NMOS input pair with a PMOS folding branch.
+     - lfp and ap at every corner and supply end; ota_open_loop prints the tail
+       drain-source voltage and A0.
+   * - R2
+     - SETTLE held for reset plus four frames swallows the two-frame offset run, and a
+       sine value frozen on C1 at SETTLE's fall clips 40% of the channel codes.
+     - blocker
+     - SETTLE is reset plus one frame. The sine starts at zero phase as SETTLE falls, the
+       offset run converts two frames after SETTLE, the channel run is 23 frames and its fit
+       fails on fewer than 20 codes. Codes are placed at their hold edges.
+     - channel at every corner (valid_codes); offset fails when SETTLE is high at the
+       hold edge it measures.
+   * - R3
+     - A PMOS pseudo-resistor with its gate pulled to VSS has only VCM of drive against a
+       threshold near 1.1 V, so the input nodes would take 12 ms to 0.26 s to settle.
+     - major
+     - One nfet_01v8 switch per side, closed by SETTLE, with the pseudo-resistor gates
+       left at their band bias. The switch was later moved onto the OTA output (case S1).
+     - startup at every corner prints the input node against VCM as SETTLE falls.
+   * - R4
+     - A 0.5 Hz LFP corner needs about 16 fA per device, below the simulator's gmin
+       currents and the kit's junction leakage at 70 C.
+     - blocker
+     - LFP centred near 2 Hz. The replica runs at 2 nA (100 pA a device) in both bands, and
+       the band is chosen by the ratio of follower currents, never by a smaller replica
+       current. Benches holding the LNA or bias set gmin = 1e-15 and abstol = 1e-16.
+     - lfp at every corner; lfp once with both ten times lower (doc/notes.md).
+   * - R5
+     - At an OTA gain of 60 dB the loop costs 0.86 dB and the gain at 1 kHz falls to
+       38.97 dB at the worst corner.
+     - major
+     - A0 of at least 70 dB at typical and 66 dB at every corner.
+     - lfp gain at every corner; ota_open_loop prints A0.
+   * - R6
+     - With the LNA's in-phase gain of 0.957 and a ramp slope 10% high, the code amplitude
+       is 0.87 of ideal.
+     - major
+     - The ramp capacitors are trimmed at typical so that the code amplitude matches the
+       LNA's in-phase gain.
+     - channel at typical (function_typical).
+   * - R7
+     - With a differential load capacitor the common-mode load changes 5.4 times between
+       track and hold, and a loop tuned to 60 deg in track falls to about 18 deg in hold.
+     - major
+     - Grounded 5 pF load capacitors on each output.
+     - loop at every corner with TRK high and low.
+   * - R8
+     - Sinks switched at their drains give up about 25 fC at turn-on, and S sees three more
+       such events than R, so mid-scale moves by about 4.8 LSB.
+     - major
+     - Every unit sink conducts all the time and is steered between its node and VDD.
+     - adc_ramp and adc_frame print the charge per event and the mid-scale error;
+       offset_mean.
+   * - R9
+     - Ten-minute channel and offset runs, with faults rerun at every corner, overrun the
+       CI budget.
+     - major
+     - The channel run stays under five minutes a corner, and the planted fault aims at a
+       small-signal row.
+     - CPU time of each bench in the sign-off log (doc/notes.md).
+   * - R10
+     - A trip at count 254 or 255 reaches the second synchroniser flip-flop after clock
+       319 and reads as 255.
+     - minor
+     - The controller watches COMP for two clocks into the next frame and presents DATA at
+       clock 2.
+     - controller_tb with COMP edges at counts 250 to 255.
+   * - S1
+     - SETTLE ties both OTA inputs to VCM and opens the differential loop, so the OTA offset
+       drives the outputs to the rails and leaves them there for the 80 ms LFP time
+       constant.
+     - major
+     - Each SETTLE switch closes the OTA input onto the output that feeds it back, so the
+       offset is stored on C1. The first code after SETTLE is dropped.
+     - loop with SETTLE high; startup prints the output difference; offset_sigma over the
+       mismatch run.
+   * - S2
+     - No bench swings the pseudo-resistors in AP mode, so a stack whose gates stop
+       following its terminals would pass every row.
+     - major
+     - A full-scale 1 kHz transient in AP mode at every corner, with rows on the gain change
+       and the distortion that a 2x conductance change allows.
+     - swing (ap_swing_gain, ap_swing_distortion).
+   * - S3
+     - A channel that ignores its input fits an amplitude near 0 and a residual near 0, and
+       passes the function row at slow and fast corners.
+     - major
+     - The fit fails at any corner where the amplitude ratio lies outside 0.8 to 1.2.
+     - channel at every corner; test_command_ratio_range.
+   * - S4
+     - The offset row judges the comparator's trip time, so a controller that counts two
+       clocks late passes it.
+     - major
+     - The offset bench fails when DATA differs from 128 plus offset_lsb by more than one
+       count.
+     - offset at every sample.
+   * - S5
+     - At 100 pA a replica about 1 pF wide needs milliseconds to move VTUNE after a change of
+       band, and the start-up row does not look at VTUNE.
+     - major
+     - VTUNE is driven by the replica loop at 16 nA, the replica current does not change
+       with the band, and settle_us includes VTUNE.
+     - startup (settle_us, mode_change_to_ap, mode_change_to_lfp).

@@ -1,0 +1,87 @@
+# Design notes
+
+Each entry is a failure met while building the channel, with its cause and its fix, in
+the order met. Figures name the run that gave them. Every run here is on the schematic,
+with estimated wire loads, because no block is drawn yet.
+
+## Departures from the plan
+
+- The pseudo-resistor unit has a VSS port. Its two PMOS devices share a well at their
+  midpoint, and their gate is driven by an nfet source follower from that midpoint, with its
+  body at its source in a deep n-well and its current set by VTUNE. A gate held at a fixed
+  VTUNE gave a conductance that moved by about 250 times at 0.2 V of swing. With the
+  follower, four units in series keep the large-signal conductance at ±0.25 V within 0.61
+  to 0.71 of its small-signal value at tt, and within 0.46 to 0.78 over the three corners
+  (pseudores_swing, VTUNE held at 0.45 and 0.65 V). The one value past 2x is ss_cold at
+  −0.25 V in the AP band.
+- The band is chosen by the ratio of follower currents, not by a wider replica. The replica
+  always carries 2 nA (100 pA in each of its 20 unit devices). In LFP mode its follower is
+  sunk by 50 copies of the unit sink instead of one, so each unit follower carries 50 times
+  less current and the unit conductance falls by about 150, because the PMOS slope factor is
+  below the NMOS one. The replica current then never changes with the band, and VTUNE
+  moves by about 0.2 V without slewing a picoamp node.
+- The controller is co-simulated in ngspice as a Verilator model built by ngspice's vlnggen.
+  The Icarus shim cannot roll back after a rejected analog step. It then prints a time
+  reversal error, which voids the run, and it did so in every channel run longer than about
+  0.3 ms. The controller's reset test and its self-checking bench still run in Icarus.
+- The counter clock reaches the controller as XSPICE digital events (d_osc). An analog
+  clock added about 14,000 edges of breakpoints to the channel run and took it to about six
+  minutes at typical. The control lines still reach the analog blocks through bridges with
+  2 ns edges and the IP's own CMOS buffers.
+- The frame that starts as SETTLE falls gives no code. At its hold edge the LNA is still
+  settling from the switches' release, and its code was 6.8 LSB off the fitted sine in the
+  first channel run (tt). The channel run of 23 frames gives 20 codes.
+
+## Failures and fixes
+
+- Operating point NaN at ss in the bias block. The nfet_01v8 model for W = 0.42 um and
+  L = 20 um gives NaN at ss. Followers and sinks use L = 8 um.
+- VCM 29 mV low at ss_cold. The stacked PMOS diodes carried only a few nA there, and the
+  replica's source current pulled VCM down. The diodes are W = 4 L = 1 um.
+- AP noise of 6.6 uVrms (tt, ap). Flicker noise of the input pair (W·L = 200 um²) and the
+  output sinks led. The pair is 80/6 um (480 um²), the sinks and folding sources are
+  2/16 um units. The estimate fell to 4.7 uVrms at tt and 5.1 uVrms worst.
+- LFP corner of 0.46 Hz (tt, lfp). With 150 sinks in the LFP bank the conductance fell
+  by 525 times, not 150, because of the slope factors. The bank is 50 sinks, giving 1.3 to
+  3.3 Hz over corners.
+- Start-up of 137 us (tt, startup). VTUNE was buffered by a source follower, so the loop
+  node had to rise by a threshold at 4 nA before VTUNE moved. The buffer is gone, the loop
+  node is VTUNE itself, the replica runs at 2 nA and the mirror at D is eight times and
+  short. settle_us fell to 20 us at tt and 25 us at ss_cold, and a change of band settles
+  VTUNE in 12 to 20 us.
+- Wrong operating point in LFP mode at ss, 0 C, 1.62 V (lfp). The transient operating
+  point left the input nodes 0.68 V below VCM, because the pseudo-resistors are too slow
+  to follow it. The LNA benches start the search with the inputs and outputs at VDD/2.
+- Common mode 160 mV low and 1.5% THD at full swing (tt, swing). The CMFB's weak-inversion
+  sense pairs saturate beyond about 70 mV. Degenerating them by 600 kOhm kept the loop
+  linear (THD 0.83%) but left a static common-mode error of 140 mV.
+- In ngspice's control language `<` and `>` redirect. Comparisons are written `lt` and
+  `gt`.
+- A vector made after one analysis is not visible from the next plot's expressions. The
+  loop bench keeps the plot name and reads `{$plot}.tv`.
+- The full-swing bench first read its harmonics from a zero-padded FFT whose bins missed
+  1 kHz, and showed 3.2% of second harmonic. Each harmonic is now read by correlation over
+  four whole periods.
+
+## Blocks built by helpers
+
+- Comparator: a PMOS bias diode wired with its source on the nfet drain left the block
+  dead; cascodes of 2/0.5 um starved the sinks; a mirror-loaded first stage was 3.5 clocks
+  slow, so the first stage has diode loads and a small second node.
+- Comparator, unmet budget: offset sigma 5.3 mV against 1.5 mV, and delay about 2 clocks
+  against one at typical (adc_cmp, tt, 30 samples). A faster, better matched comparator
+  needs more current or a regenerative second stage. The channel offset still meets its
+  rows (offset, tt, 30 samples: mean 1.62 LSB, sigma 1.50 LSB), and the delay is a fixed
+  part of the mean.
+- Ramp: unit sinks of 1/20 um gave a mid-scale sigma of 1.5 LSB. Three 1.5/20 um devices in
+  series give 0.49 LSB (adc_ramp, tt, 30 samples). The model has no nfet_01v8 over
+  L = 20 um.
+- Ramp: its gain follows the MIM corner, by −10% at ss_cold and +15% at ff_hot (adc_frame).
+  The code amplitude is therefore held to typical only, and the channel bench accepts 0.8
+  to 1.2 elsewhere.
+- Track-and-hold: switches of 0.42/1 um left 82 mV of tracking error at ss, 1.62 V near
+  VCM + 0.25 V. They are nfet 0.84/0.5 um and pfet 2/0.5 um.
+- Controller: MODE flip-flops reset to 0 made a MODE of 1 at release look like a change and
+  added a SETTLE frame. They have no reset and sample the pin during reset.
+- Controller: Icarus treats an unknown `if` condition as false, so the reset test also runs
+  on a Yosys gate netlist.
