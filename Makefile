@@ -8,7 +8,7 @@ BUILD := build
 RTL := rtl/controller.sv
 BENCHES := controller_tb controller_reset_tb controller_reset_tb_gates
 
-.PHONY: all cosim test typical blocks reset-bench clean
+.PHONY: all cosim test typical blocks plots reset-bench clean
 
 all: cosim $(BENCHES:%=$(BUILD)/%.vvp)
 
@@ -53,6 +53,14 @@ CHANNEL_RUN := $(BUILD)/signoff/dawrel.sim.channel/spec/channel/tt
 typical: cosim
 	signoff sim signoff/dawrel.toml channel --corner tt
 	$(PYTHON) measure/sinefit.py $(CHANNEL_RUN)/channel_codes.txt --t0 51.25e-6 --vdd 1.8 --print-codes
+
+# PLOTS
+# The README's plots, from the typical corner. Needs matplotlib.
+plots: cosim
+	signoff sim signoff/dawrel.toml lfp --corner tt
+	signoff sim signoff/dawrel.toml ap --corner tt
+	signoff sim signoff/dawrel.toml channel --corner tt
+	$(PYTHON) scripts/plot_results.py
 
 # BLOCK BENCHES
 # Each block's own bench at the three corners. These are not sign-off rows.

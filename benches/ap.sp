@@ -40,6 +40,8 @@ echo "output_offset_mv = $&output_offset_mv"
 
 ac dec 20 1 1meg
 let gain = db(v(xafe.outp) - v(xafe.outn))
+set wr_singlescale
+wrdata response.txt gain
 meas ac gain_peak_db max gain
 let corner_level = gain_peak_db - 3
 meas ac hp_hz when gain=corner_level rise=1

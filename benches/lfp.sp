@@ -41,6 +41,8 @@ echo "output_offset_mv = $&output_offset_mv"
 
 ac dec 20 0.01 1meg
 let gain = db(v(xafe.outp) - v(xafe.outn))
+set wr_singlescale
+wrdata response.txt gain
 meas ac gain_1k_db find gain at=1k
 meas ac gain_peak_db max gain
 let corner_level = gain_peak_db - 3
