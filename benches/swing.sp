@@ -31,14 +31,17 @@ xafe vdd 0 inp inn iref mode settle trk rst step ramp comp afe
 
 .control
 set num_threads=1
-save v(xafe.outp) v(xafe.outn)
+save v(xafe.outp) v(xafe.outn) v(xafe.vcm)
+* Output common mode at rest, against VCM.
+op
+let cm_rest_mv = 1000 * ((v(xafe.outp) + v(xafe.outn)) / 2 - v(xafe.vcm))
 ac lin 1 1k 1k
 let small_gain = abs(v(xafe.outp) - v(xafe.outn)) / 1
 
 * The high-pass corner settles within 3 ms. Four whole periods from 4 ms are kept,
 * and each harmonic is read by correlation at its own frequency.
 tran 2u 8m 4m 2u
-linearize v(xafe.outp) v(xafe.outn)
+linearize v(xafe.outp) v(xafe.outn) v(xafe.vcm)
 let out = v(xafe.outp) - v(xafe.outn)
 let phase = 2 * pi * 1k * time
 let fundamental = 2 * sqrt(mean(out * sin(phase))^2 + mean(out * cos(phase))^2)
@@ -47,10 +50,17 @@ foreach order 2 3 4 5 6 7 8 9 10
   let harmonics = harmonics + 4 * (mean(out * sin($order * phase))^2 + mean(out * cos($order * phase))^2)
 end
 let thd_pct = 100 * sqrt(harmonics) / fundamental
+* Output common mode over the swing: its worst distance from VCM.
+let cm = 1000 * ((v(xafe.outp) + v(xafe.outn)) / 2 - v(xafe.vcm))
+let cm_swing_mv = vecmax(abs(cm))
+let cm_rest_abs_mv = abs(op1.cm_rest_mv)
 let large_gain = fundamental / 5m
 let gain_change_db = abs(db(large_gain) - db(ac1.small_gain))
 echo "large_signal_gain = $&large_gain"
 echo "gain_change_db = $&gain_change_db"
 echo "thd_pct = $&thd_pct"
+echo "cm_rest_mv = $&op1.cm_rest_mv"
+echo "cm_rest_abs_mv = $&cm_rest_abs_mv"
+echo "cm_swing_mv = $&cm_swing_mv"
 .endc
 .end

@@ -41,8 +41,8 @@ xcln OUTN VSS mim_bank_25                                  $ copy of xclp
 * SETTLE SWITCHES
 * Each switch closes the OTA input onto the output that feeds it back, so the offset
 * is stored on C1 and the outputs start near VCM when SETTLE falls.
-xsp GP SETTLE OUTN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ small, 0.1 fC of channel charge on 20 pF
-xsn GN SETTLE OUTP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ copy of xsp
+xsp GP SETTLE OUTN VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ about 8 kOhm at ss_cold, so its pole with C1 sits four times above the follower crossover; about 1 fC on 20 pF
+xsn GN SETTLE OUTP VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ copy of xsp
 
 * WIRE ESTIMATES
 * Replaced by the extraction once the core is drawn.

@@ -55,6 +55,21 @@ with estimated wire loads, because no block is drawn yet.
 - Common mode 160 mV low and 1.5% THD at full swing (tt, swing). The CMFB's weak-inversion
   sense pairs saturate beyond about 70 mV. Degenerating them by 600 kOhm kept the loop
   linear (THD 0.83%) but left a static common-mode error of 140 mV.
+- That error is the proportional loop's. The sinks need a fixed current, and a degenerated
+  sense pair of about 1.5 uA/V delivers the last 0.2 uA only with 0.15 V of error (swing,
+  tt: −155 mV at rest). A first try with undegenerated pairs and unit-ratio mirrors
+  saturated again at swing. The CMFB now adds an integrating path: one eighth of each load
+  current is compared in a unit mirror whose output charges a 2 pF MIM capacitor, and that
+  node trims the sinks through a 1 MOhm degenerated nfet. The common mode is −0.47 mV at
+  rest and within 3.1 mV over the full swing at tt, 3.8 mV at ss_cold and 2.5 mV at
+  ff_hot, with THD 0.97, 0.80 and 0.71% (swing). The common-mode phase margin is 72 to
+  75 deg over the three corners (loop).
+- DM phase margin of 52 deg with SETTLE high at ss_cold (loop). The 0.42/0.5 um SETTLE
+  switch has about 29 kOhm there, and with C1 and the input pair it makes a pole near
+  230 kHz, only a little above the follower's 190 kHz crossover. The switches are
+  1.5/0.5 um, which gives 80 deg. The larger junctions pull the LFP input node 40 mV
+  below VCM at 70 C through their leakage and move the LFP corner at ff_hot from 3.3 to
+  4.2 Hz (lfp), inside its 10 Hz limit.
 - In ngspice's control language `<` and `>` redirect. Comparisons are written `lt` and
   `gt`.
 - A vector made after one analysis is not visible from the next plot's expressions. The
