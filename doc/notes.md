@@ -57,8 +57,7 @@ with estimated wire loads, because no block is drawn yet.
   linear (THD 0.83%) but left a static common-mode error of 140 mV.
 - That error is the proportional loop's. The sinks need a fixed current, and a degenerated
   sense pair of about 1.5 uA/V delivers the last 0.2 uA only with 0.15 V of error (swing,
-  tt: −155 mV at rest). A first try with undegenerated pairs and unit-ratio mirrors
-  saturated again at swing. The CMFB now adds an integrating path: one eighth of each load
+  tt: −155 mV at rest). The CMFB now adds an integrating path: one eighth of each load
   current is compared in a unit mirror whose output charges a 2 pF MIM capacitor, and that
   node trims the sinks through a 1 MOhm degenerated nfet. The common mode is −0.47 mV at
   rest and within 3.1 mV over the full swing at tt, 3.8 mV at ss_cold and 2.5 mV at
