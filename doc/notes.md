@@ -58,17 +58,33 @@ with estimated wire loads, because no block is drawn yet.
 - That error is the proportional loop's. The sinks need a fixed current, and a degenerated
   sense pair of about 1.5 uA/V delivers the last 0.2 uA only with 0.15 V of error (swing,
   tt: −155 mV at rest). The CMFB now adds an integrating path: one eighth of each load
-  current is compared in a unit mirror whose output charges a 2 pF MIM capacitor, and that
-  node trims the sinks through a 1 MOhm degenerated nfet. The common mode is −0.47 mV at
-  rest and within 3.1 mV over the full swing at tt, 3.8 mV at ss_cold and 2.5 mV at
-  ff_hot, with THD 0.97, 0.80 and 0.71% (swing). The common-mode phase margin is 72 to
-  75 deg over the three corners (loop).
+  current is compared in a unit mirror whose output charges a 1 pF MIM capacitor, and that
+  node trims the sinks through a degenerated nfet.
+- The degeneration was first drawn in high-resistance poly, which is not one of the
+  channel's devices. Four nfet units in triode with their gates at VDD gave a common mode
+  of up to 22 mV at full swing at tt and 29 mV at ss_cold (swing), because their
+  resistance follows the pair's input common mode, which moves with the signal. Their
+  gate is now a PMOS source follower above the chain's midpoint and their well is that
+  midpoint, so the resistance stays put. The common mode is −1.1 mV at rest and within
+  2.6 mV over the full swing at tt, 5.7 mV at ss_cold and 2.4 mV at ff_hot, with THD 0.98,
+  0.76 and 0.71% (swing).
+- Common-mode phase margin of 60 deg at ff_hot with SETTLE high (loop). SETTLE adds C1 to
+  the output load, the common-mode crossover falls to about 21 kHz and meets the
+  integrator's zero. The integrator's degeneration is doubled to about 1 MOhm, which gives
+  71 deg at tt, 78 at ss_cold and 68 at ff_hot.
 - DM phase margin of 52 deg with SETTLE high at ss_cold (loop). The 0.42/0.5 um SETTLE
   switch has about 29 kOhm there, and with C1 and the input pair it makes a pole near
   230 kHz, only a little above the follower's 190 kHz crossover. The switches are
   1.5/0.5 um, which gives 80 deg. The larger junctions pull the LFP input node 40 mV
   below VCM at 70 C through their leakage and move the LFP corner at ff_hot from 3.3 to
   4.2 Hz (lfp), inside its 10 Hz limit.
+- Channel residual of 2.5 LSB at ss_cold (channel) once the output common mode sat at VCM.
+  At 1.62 V and 0 C neither switch of the track-and-hold conducts well between about 0.85
+  and 1.05 V, and the ramp's reset kicks the held node about 0.3 V above its input as
+  tracking starts. With switches of 0.84 and 2 um the node was still 16 to 32 mV high at
+  the hold edge. They are 4 and 16 um wide, the error at the hold edge is within 2 mV,
+  and the residual is 0.49 LSB at ss_cold and 0.32 LSB at tt. The held pedestal now grows
+  with the signal, which raises the code amplitude at tt from 0.999 to 1.018 (channel).
 - In ngspice's control language `<` and `>` redirect. Comparisons are written `lt` and
   `gt`.
 - A vector made after one analysis is not visible from the next plot's expressions. The
