@@ -16,19 +16,7 @@ module controller_reset_tb;
 
   always #(Period / 2) clk = !clk;
 
-  controller dut (
-      .clk   (clk),
-      .rst_n (rst_n),
-      .mode  (mode),
-      .comp  (comp),
-      .trk   (trk),
-      .rst   (rst),
-      .step  (step),
-      .ramp  (ramp),
-      .settle(settle),
-      .data  (data),
-      .valid (valid)
-  );
+  controller dut (.*);
 
   // UNKNOWN OUTPUTS
   bit watching = 1'b0;

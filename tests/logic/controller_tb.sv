@@ -17,19 +17,7 @@ module controller_tb;
 
   always #(Period / 2) clk = !clk;
 
-  controller dut (
-      .clk   (clk),
-      .rst_n (rst_n),
-      .mode  (mode),
-      .comp  (comp),
-      .trk   (trk),
-      .rst   (rst),
-      .step  (step),
-      .ramp  (ramp),
-      .settle(settle),
-      .data  (data),
-      .valid (valid)
-  );
+  controller dut (.*);
 
   // EXPECTED BEHAVIOUR
   // Clocks are counted from the edge that starts frame 0, the second rising

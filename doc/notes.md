@@ -115,3 +115,18 @@ with estimated wire loads, because no block is drawn yet.
   added a SETTLE frame. They have no reset and sample the pin during reset.
 - Controller: Icarus treats an unknown `if` condition as false, so the reset test also runs
   on a Yosys gate netlist.
+
+## Runs named by the design review
+
+- Simulator floor. lfp was run at tt and ff_hot with gmin = 1e-16 and abstol = 1e-17, ten
+  times below the benches' settings, from a private copy of the configuration. The
+  high-pass corner moved by at most 0.15% (3.2766 against 3.2770 Hz at tt, 70 C, 1.98 V,
+  and 4.2324 against 4.2320 Hz at ff_hot, 70 C, 1.98 V), the gain at 1 kHz by less than
+  0.001 dB, and the input node against VCM by at most 0.4 mV. The LFP figures therefore do
+  not rest on the simulator's floor. This ran before the CMFB's degeneration moved to
+  triode nfets, which changes neither the pseudo-resistors nor the bias.
+- CPU time. Each bench was timed on one thread at ss_cold with `signoff sim`, as user time
+  summed over its runs: lfp 6.2 s (four supply and temperature ends), ap 4.5 s, loop
+  2.7 s, startup 4.0 s, swing 4.0 s, channel 24.9 s, and at tt cmrr 29 s and offset
+  213 s for their 30 samples. The channel bench is far inside its five minutes, and the
+  planted fault reruns ap alone.
