@@ -21,6 +21,10 @@ ren en inn 100meg
 vmode mode 0 0
 xafe vdd 0 inp inn iref mode settle trk rst step ramp comp afe
 
+* Some mismatch samples at ss_cold find no operating point unaided, so the search starts
+* with the OTA inputs and outputs at VDD/2.
+.nodeset v(xafe.xlna.gp)={vdd/2} v(xafe.xlna.gn)={vdd/2} v(xafe.outp)={vdd/2} v(xafe.outn)={vdd/2}
+
 .control
 set num_threads=1
 save v(vdd) i(vdd) v(trk) v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0)

@@ -44,8 +44,8 @@ xrs S RST_B VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 * RAMP CAPACITORS
 * The side of these squares is the converter's gain trim. It is set so that the code
 * amplitude of a 1 kHz sine matches the LNA's in-phase gain at typical.
-xcr R VSS sky130_fd_pr__cap_mim_m3_1 w=43.65 l=43.65     $ 3.8 pF, about 3.9 mV per clock at R
-xcs S VSS sky130_fd_pr__cap_mim_m3_1 w=43.65 l=43.65     $ copy of xcr
+xcr R VSS sky130_fd_pr__cap_mim_m3_1 w=42.78 l=42.78     $ 3.7 pF, trimmed so that the code amplitude at tt matches the LNA gain
+xcs S VSS sky130_fd_pr__cap_mim_m3_1 w=42.78 l=42.78     $ copy of xcr
 
 * WIRE ESTIMATES
 cwr R VSS 20f
