@@ -21,7 +21,8 @@ vmode mode 0 0
 xafe vdd 0 inp inn iref mode settle trk rst step ramp comp afe
 
 * Some mismatch samples at ss_cold find no operating point unaided, so the search starts
-* with the OTA inputs and outputs at VDD/2.
+* with the OTA inputs and outputs at VDD/2 and may take more Newton iterations a step.
+.option itl1=2000
 .nodeset v(xafe.xlna.gp)={vdd/2} v(xafe.xlna.gn)={vdd/2} v(xafe.outp)={vdd/2} v(xafe.outn)={vdd/2}
 
 .control

@@ -58,6 +58,13 @@ xcp_n second pbias2 drive_n VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=
 xmirror_d mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ strong inversion for matching
 xmirror_o second mirror VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ matched to xmirror_d
 xclamp VDD vcasc second VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   $ holds second near a cascode Vgs below vcasc, so it recovers fast
+* While tracking, both inputs sit above the input range and the pair is nearly off. A
+* small current into second then sets the output low, where a balanced second stage left
+* the LFP bench's operating-point search without a solution at 0 C and 1.62 V.
+xlift_a lift_1 pbias2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58                     $ four in series make one 0.5/80 um copy of pbias2, about 25 nA into second
+xlift_b lift_2 pbias2 lift_1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58                  $ stack copy
+xlift_c lift_3 pbias2 lift_2 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58                  $ stack copy
+xlift_d second pbias2 lift_3 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58                  $ stack copy
 
 * OUTPUT INVERTER
 xout_sa out_sa pbias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                           $ two in series, limit the pull-up to 52 nA
