@@ -29,17 +29,19 @@ xafe vdd 0 inp inn iref mode settle vdd vdd step ramp comp afe
 
 .control
 set num_threads=1
-save v(vdd) v(xafe.vtune) v(xafe.vcm) v(xafe.ib_lna) v(xafe.ib_cmp) v(xafe.ib_ramp)
+save v(vdd) v(xafe.vtune) v(xafe.vcm) v(xafe.ib_lna) v(xafe.ib_cmp) v(xafe.xcmp.ref_src) v(xafe.ib_ramp)
 + v(xafe.outp) v(xafe.outn) v(xafe.xlna.gp) v(xafe.xlna.gn)
 tran 20n 450u 0 100n
 
 let t90 = 10u
 let input_cm = (v(xafe.xlna.gp) + v(xafe.xlna.gn)) / 2
 let output_cm = (v(xafe.outp) + v(xafe.outn)) / 2
+* The comparator's reference diode sits on a source node that every copy in it shares.
+let cmp_diode = v(xafe.ib_cmp) - v(xafe.xcmp.ref_src)
 
 * SETTLED AT 150 US
 * Bias currents are read as their diode voltages: 2 mV is 5% of the current.
-set signals = ( xafe.ib_lna xafe.ib_cmp xafe.ib_ramp xafe.vtune input_cm output_cm )
+set signals = ( xafe.ib_lna cmp_diode xafe.ib_ramp xafe.vtune input_cm output_cm )
 set labels = ( ib_lna ib_cmp ib_ramp vtune input_cm output_cm )
 set bands = ( 0.002 0.002 0.002 0.01 0.02 0.02 )
 let settle_last = t90
