@@ -1,10 +1,9 @@
 Design review
 =============
 
-The channel plan was reviewed before design work by reviewers who had no part in it and
-worked only from the requirements and the plan. They worked concrete cases by reading and
-arithmetic. A second review of the plan added cases S1 to S5 after the first circuits
-existed. Every fix keeps the specification's rows as they are. Where a finding changed
+The channel plan was reviewed before design work, from the requirements and the plan
+alone, by working concrete cases through reading and arithmetic. A second review of the
+plan added cases S1 to S5 after the first circuits existed. Every fix keeps the specification's rows as they are. Where a finding changed
 the plan, the circuit follows the fix, and the run named last covers it.
 
 .. list-table::
@@ -46,7 +45,8 @@ the plan, the circuit follows the fix, and the run named last covers it.
      - LFP centred near 2 Hz. The replica runs at 2 nA (100 pA a device) in both bands, and
        the band is chosen by the ratio of follower currents, never by a smaller replica
        current. Benches holding the LNA or bias set gmin = 1e-15 and abstol = 1e-16.
-     - lfp at every corner; lfp once with both ten times lower (doc/notes.md).
+     - lfp at every corner; lfp once with both ten times lower (Design notes, Runs named
+       by the design review).
    * - R5
      - At an OTA gain of 60 dB the loop costs 0.86 dB and the gain at 1 kHz falls to
        38.97 dB at the worst corner.
@@ -79,7 +79,7 @@ the plan, the circuit follows the fix, and the run named last covers it.
      - major
      - The channel run stays under five minutes a corner, and the planted fault aims at a
        small-signal row.
-     - CPU time of each bench in the sign-off log (doc/notes.md).
+     - CPU time of each bench (Design notes, Runs named by the design review).
    * - R10
      - A trip at count 254 or 255 reaches the second synchroniser flip-flop after clock
        319 and reads as 255.
@@ -107,7 +107,9 @@ the plan, the circuit follows the fix, and the run named last covers it.
      - A channel that ignores its input fits an amplitude near 0 and a residual near 0, and
        passes the function row at slow and fast corners.
      - major
-     - The fit fails at any corner where the amplitude ratio lies outside 0.8 to 1.2.
+     - The fit fails at any corner where the amplitude ratio lies outside 0.8 to 1.2. The
+       weak tracking switch the case names was real at ss_cold, 1.62 V, and is fixed by
+       wider switches (Design notes, Failures and fixes).
      - channel at every corner; test_command_ratio_range.
    * - S4
      - The offset row judges the comparator's trip time, so a controller that counts two

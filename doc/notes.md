@@ -93,24 +93,56 @@ with estimated wire loads, because no block is drawn yet.
   1 kHz, and showed 3.2% of second harmonic. Each harmonic is now read by correlation over
   four whole periods.
 
-## Blocks built by helpers
+## Converter and controller
 
 - Comparator: a PMOS bias diode wired with its source on the nfet drain left the block
   dead; cascodes of 2/0.5 um starved the sinks; a mirror-loaded first stage was 3.5 clocks
   slow, so the first stage has diode loads and a small second node.
-- Comparator, unmet budget: offset sigma 5.3 mV against 1.5 mV, and delay about 2 clocks
-  against one at typical (adc_cmp, tt, 30 samples). A faster, better matched comparator
-  needs more current or a regenerative second stage. The channel offset still meets its
-  rows (offset, tt, 30 samples: mean 1.62 LSB, sigma 1.50 LSB), and the delay is a fixed
-  part of the mean.
+- Comparator offset. The first cut had an offset sigma of 5.3 mV at tt and 6.5 mV at
+  ss_cold and a delay of about 2 clocks (adc_cmp, 30 samples), against a budget of 1.5 mV
+  and one clock. With an ideal comparator in its place the converter's mid-scale sigma at
+  ss_cold fell from 2.3 to 0.69 LSB (adc_frame, 30 samples), so the comparator was most of
+  the channel's offset, and offset_sigma was 2.2 to 2.6 LSB at ss_cold (offset). Its first
+  stage had diode loads and no voltage gain, so the second stage's pfets and mirror each
+  counted at about their own threshold mismatch. The first stage now has loads and sink
+  degeneration in triode devices, which have no threshold to mismatch at a volt of
+  overdrive, and a gain near 6 in front of an nfet second stage. The pair is 56/0.5 um,
+  a compromise between its own mismatch and the gate capacitance it adds to the held
+  nodes (about 19 fF a side, which lowers the bottom-plate coupling and the converter
+  gain by about 2%). A first version with poly resistors met the same figures but used a
+  device outside the channel's set.
+- Comparator, figures now (adc_cmp, 30 samples): offset sigma 1.80 mV at tt, 1.58 mV at
+  ss_cold and 2.29 mV at ff_hot, mean delay 0.0, 0.65 and −0.56 clocks, supply 2.8 uA. The
+  budget of 1.5 mV is not reached. The channel meets its rows with margin: offset_sigma is
+  1.03, 1.68 and 1.07 LSB (offset, 30 samples).
+- No operating point in the LFP bench at 0 C and 1.62 V once the comparator had its new
+  loads (lfp, tt and ss_cold). Every DC method failed and the fallback transient found the
+  LNA's second, latched state with its inputs near ground. The comparator's inputs follow
+  the LNA outputs through the tracking switches, and with both inputs above its range its
+  balanced second stage kept the joint Newton iteration from settling at gmin = 1e-15.
+  With the inputs driven from ideal sources it converged. A 25 nA pfet source into the
+  second stage now sets the output while the pair is nearly off, and every LFP run
+  converges. It moves the trip point by a few mV, which also cancels part of the delay.
+- One offset sample at ss_cold (seed 15) still found no operating point (offset). The
+  whole-channel benches allow 2000 Newton iterations a step, where the default of 100 ran
+  out. The failure showed only under the sign-off tool's start-up file, which selects the
+  HSPICE compatibility mode, so such runs are repeated in that mode.
+- Start-up of 92 us at ss_cold (startup). The comparator's reference diode now sits on a
+  source node shared by every copy in it, so its pin voltage also followed the slow
+  settling of the comparator's internal currents. The bench reads the diode across its
+  own source node, and the settled time is 67 us at ss_cold, set by the output common mode
+  through the CMFB's integrator.
 - Ramp: unit sinks of 1/20 um gave a mid-scale sigma of 1.5 LSB. Three 1.5/20 um devices in
   series give 0.49 LSB (adc_ramp, tt, 30 samples). The model has no nfet_01v8 over
   L = 20 um.
 - Ramp: its gain follows the MIM corner, by −10% at ss_cold and +15% at ff_hot (adc_frame).
   The code amplitude is therefore held to typical only, and the channel bench accepts 0.8
-  to 1.2 elsewhere.
+  to 1.2 elsewhere. After the wider hold switches and the new comparator the amplitude at
+  tt was 1.041, and the ramp capacitors were trimmed from 43.65 to 42.78 um a side, which
+  gives 1.000 at tt, 1.136 at ss_cold and 0.885 at ff_hot (channel).
 - Track-and-hold: switches of 0.42/1 um left 82 mV of tracking error at ss, 1.62 V near
-  VCM + 0.25 V. They are nfet 0.84/0.5 um and pfet 2/0.5 um.
+  VCM + 0.25 V. They became nfet 0.84/0.5 um and pfet 2/0.5 um, and later 4 and 16 um
+  wide (see the channel residual above).
 - Controller: MODE flip-flops reset to 0 made a MODE of 1 at release look like a change and
   added a SETTLE frame. They have no reset and sample the pin during reset.
 - Controller: Icarus treats an unknown `if` condition as false, so the reset test also runs
@@ -130,3 +162,23 @@ with estimated wire loads, because no block is drawn yet.
   2.7 s, startup 4.0 s, swing 4.0 s, channel 24.9 s, and at tt cmrr 29 s and offset
   213 s for their 30 samples. The channel bench is far inside its five minutes, and the
   planted fault reruns ap alone.
+
+## Block benches
+
+`make blocks` was run once on the final circuit. It is not a sign-off run, and every
+figure is on the schematic.
+
+| Bench | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| ota_open_loop, A0 | 85.4 dB | 82.6 dB | 84.6 dB |
+| ota_open_loop, unity-gain frequency | 1.98 MHz | 1.90 MHz | 1.81 MHz |
+| pseudores_swing, worst large-signal over small-signal conductance | 0.61 | 0.46 | 0.74 |
+| adc_cmp, delay (nominal) | 0.07 clocks | 0.77 clocks | −0.46 clocks |
+| adc_ramp, mid-scale error | −0.05 LSB | −0.06 LSB | 0.23 LSB |
+| adc_th, droop of the held positive side in 40 us | −0.49 mV | −0.46 mV | −0.51 mV |
+| adc_th, pedestal at full scale, differential | 7.2 mV | 4.0 mV | 12.3 mV |
+| adc_frame, mid-scale error | −0.18 LSB | 0.52 LSB | −0.83 LSB |
+| cosim_smoke, code | 173 | 173 | 173 |
+
+The pseudo-resistor's 0.46 at ss_cold is past the 2x target, at −0.25 V in the AP band.
+The full-swing rows still hold there (ap_swing_gain 0.03 dB, ap_swing_distortion 0.76%).

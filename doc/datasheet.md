@@ -1,0 +1,88 @@
+# Dawrel datasheet
+
+Dawrel is one recording channel: a capacitive-feedback LNA with a gain of 100, a
+track-and-hold and a single-slope converter, run by a synchronous controller. It gives an
+8-bit code every 50 us from a 6.4 MHz clock. The analog top is `afe` in spice/afe.spice, and
+the controller is `controller` in rtl/controller.sv.
+
+## Ports of the analog top
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| INP, INN | input | Electrodes, AC-coupled by the 20 pF input capacitors |
+| IREF | input | 1.00 uA sunk from a reference tied to VDD |
+| MODE | input | 1 for the AP band, 0 for the LFP band |
+| SETTLE | input | High: each OTA input is closed onto its output |
+| TRK | input | High: the hold capacitors track the LNA outputs |
+| RST | input | High: the ramp and step nodes are held at VDD |
+| STEP | input | High: four unit sinks discharge the step node |
+| RAMP | input | High: one unit sink discharges the ramp node |
+| COMP | output | High while the held positive side is above the negative side |
+
+Control inputs are full-swing CMOS levels, buffered inside the IP.
+
+## Ports of the controller
+
+| Port | Direction | Description |
+|---|---|---|
+| clk | input | 6.4 MHz |
+| rst_n | input | Asynchronous reset, active low, released synchronously |
+| mode | input | Band, synchronised by two flip-flops |
+| comp | input | Comparator output, synchronised by two flip-flops |
+| trk, rst, step, ramp, settle | output | Control lines of the analog top |
+| data[7:0] | output | Code of the frame before |
+| valid | output | One clock high at clock 2 of a frame when data is new |
+
+## Frame
+
+| Clocks of a frame | TRK | RST | STEP | RAMP | Action |
+|---|---|---|---|---|---|
+| 0 to 27 | 1 | 1 | 0 | 0 | Track, step and ramp nodes at VDD |
+| 28 to 29 | 0 | 1 | 0 | 0 | Hold edge at clock 28 |
+| 30 to 61 | 0 | 0 | 1 | 0 | Step node falls by 128 unit steps |
+| 62 to 63 | 0 | 0 | 0 | 0 | Guard |
+| 64 to 319 | 0 | 0 | 0 | 1 | Ramp falls until the comparator trips |
+| 0 to 2 of the next frame | 1 | 1 | 0 | 0 | Late trips seen, DATA and VALID at clock 2 |
+
+The code is n when COMP falls during ramp clock n, 0 when COMP is low as the ramp starts
+and 255 when it never falls. SETTLE is high during reset and for one frame after it, and
+again for one whole frame after any change of MODE. No code is given for a frame in which
+SETTLE was high, nor for the frame that starts as SETTLE falls, because the LNA is still
+settling from the switches' release at that frame's hold edge.
+
+## Performance
+
+The figures below come from `signoff sim signoff/dawrel.toml BENCH --corner CORNER`, run
+for each bench at each corner on this revision. They are all from the schematic, with
+estimated wire loads; no figure comes from an extracted layout, because no block is drawn
+yet. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V,
+70 C), and the LNA benches also run at both supply ends and at 0 and 70 C within each
+process corner. Power and the code amplitude are judged at tt only, and the two stretch
+goals are missed. Noise is the .noise estimate. The sign-off verdict itself is what
+`signoff run signoff/dawrel.toml` prints in CI, and what is not met or not built is listed
+in the pending list of the sign-off configuration.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| LFP gain at 1 kHz (lfp_gain), worst of the supply and temperature ends | 39 to 41 dB | 39.77 dB | 39.77 dB | 39.76 dB | lfp |
+| LFP high-pass corner (lfp_highpass), worst end | at most 10 Hz | 3.28 Hz | 2.51 Hz | 4.23 Hz | lfp |
+| LFP high-pass corner, stretch goal (lfp_highpass_stretch) | at most 1 Hz | 3.28 Hz, missed | 2.51 Hz, missed | 4.23 Hz, missed | lfp |
+| AP high-pass corner (ap_highpass), range over the ends | 150 to 600 Hz | 318 to 385 Hz | 287 to 348 Hz | 358 to 432 Hz | ap |
+| AP low-pass corner (ap_lowpass), worst end | at least 5 kHz | 11.9 kHz | 10.5 kHz | 13.5 kHz | ap |
+| AP input noise, 300 Hz to 5 kHz (ap_noise), worst end | at most 6 uVrms | 5.05 uVrms | 4.97 uVrms | 5.12 uVrms | ap |
+| AP input noise, stretch goal (ap_noise_stretch) | at most 4 uVrms | 5.05 uVrms, missed | 4.97 uVrms, missed | 5.12 uVrms, missed | ap |
+| CMRR at 1 kHz, worst of 30 samples (cmrr) | at least 50 dB | 76.9 dB | 65.5 dB | 78.0 dB | cmrr |
+| Differential phase margin, worst state (dm_stability) | at least 60 deg | 91.1 deg | 80.2 deg | 91.0 deg | loop |
+| Common-mode phase margin, worst state (cm_stability) | at least 60 deg | 71.0 deg | 77.9 deg | 68.2 deg | loop |
+| Start-up (startup) | at most 100 us | 33.6 us | 67.1 us | 52.2 us | startup |
+| VTUNE after LFP to AP (mode_change_to_ap) | at most 100 us | 19.6 us | 27.4 us | 17.9 us | startup |
+| VTUNE after AP to LFP (mode_change_to_lfp) | at most 100 us | 13.7 us | 10.0 us | 20.7 us | startup |
+| AP gain change at full scale (ap_swing_gain) | at most 1 dB | 0.26 dB | 0.03 dB | 0.24 dB | swing |
+| AP distortion at full scale (ap_swing_distortion) | at most 4% | 0.97% | 0.76% | 0.71% | swing |
+| Offset, mean of 30 samples (offset_mean) | −4 to 4 LSB | −0.27 LSB | 0.05 LSB | −1.03 LSB | offset |
+| Offset, sigma of 30 samples (offset_sigma) | at most 2 LSB | 1.03 LSB | 1.68 LSB | 1.07 LSB | offset |
+| Power (power) | at most 45 uW at tt | 35.0 uW | 28.6 uW, not judged | 43.0 uW, not judged | channel |
+| Code amplitude over ideal (function_typical) | 0.9 to 1.1 at tt | 1.000 | 1.136, not judged | 0.885, not judged | channel |
+| Residual of the sine fit (function) | at most 2 LSB | 0.44 LSB | 0.59 LSB | 0.31 LSB | channel |
+
