@@ -23,10 +23,6 @@ sys.path.insert(0, str(ROOT / "measure"))
 import sinefit  # noqa: E402
 
 
-def read_columns(path):
-    return np.loadtxt(path)
-
-
 def response_plot():
     figure, axis = plt.subplots(figsize=(6, 3.4), dpi=100)
     for bench, colour in (("lfp", "tab:blue"), ("ap", "tab:red")):
@@ -34,7 +30,7 @@ def response_plot():
         if not runs:
             raise SystemExit(f"no {bench} run at tt: run make plots")
         for index, path in enumerate(runs):
-            data = read_columns(path)
+            data = np.loadtxt(path)
             label = f"{bench.upper()} band" if index == 0 else None
             axis.semilogx(data[:, 0], data[:, 1], color=colour, linewidth=1, label=label)
     axis.set_xlabel("Frequency (Hz)")

@@ -26,7 +26,7 @@ xbias_rd pbias2 pbias2 bias_r3 VDD sky130_fd_pr__pfet_01v8 w=1.2 l=20 ad=0.348 a
 * The pair works in deep weak inversion so that its sources stay low enough for inputs near
 * 0.56 V at 1.62 V. Its well follows the common source, which also removes body effect.
 * Sinks and loads are triode-degenerated or triode, which keeps threshold mismatch out.
-xtail_1 tail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                             $ six copies of the pbias diode give 560 nA
+xtail_1 tail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                             $ six single units against the two-high pbias diode give 560 nA
 xtail_2 tail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                             $ tail copy
 xtail_3 tail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                             $ tail copy
 xtail_4 tail pbias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                             $ tail copy

@@ -8,7 +8,7 @@ xinv_p trk_b TRK VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244
 * At ss, 1.62 V and 0 C neither device is strong anywhere near VCM, and the ramp's reset
 * kicks each held node about 0.3 V past its input as tracking starts. The switches are
 * wide, so that kick settles to 1 mV within the 28 clocks of tracking.
-* L = 0.5 um keeps the off current at 70 C low enough for a droop of about 0.02 mV per frame.
+* L = 0.5 um keeps the off current at 70 C low enough for a droop of about 0.5 mV per frame.
 xsw_pn HOLDP TRK INP VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ conducts the lower half of the range
 xsw_pp HOLDP trk_b INP VDD sky130_fd_pr__pfet_01v8 w=16 l=0.5 ad=4.64 as=4.64 pd=32.58 ps=32.58  $ carries the kick down from above VCM at ss, 1.62 V
 xsw_nn HOLDN TRK INN VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58       $ copy of xsw_pn

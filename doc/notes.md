@@ -113,7 +113,14 @@ with estimated wire loads, because no block is drawn yet.
   device outside the channel's set.
 - Comparator, figures now (adc_cmp, 30 samples): offset sigma 1.80 mV at tt, 1.58 mV at
   ss_cold and 2.29 mV at ff_hot, mean delay 0.0, 0.65 and −0.56 clocks, supply 2.8 uA. The
-  budget of 1.5 mV is not reached. The channel meets its rows with margin: offset_sigma is
+  budget of 1.5 mV is not reached. Three attempts are recorded (adc_cmp, 30 samples at
+  each corner). Poly loads and poly degeneration gave 1.85 to 1.90 mV but used a device
+  outside the channel's set. Triode pfet loads of two 1/12 um gave 6.3 mV at ss_cold,
+  because the loads left triode there and the first stage lost its gain; two 1/10 um
+  loads restore it. Sinks made of two stacked 14/20 um devices in place of triode
+  degeneration gave 2.7 mV at tt and 3.7 mV at ff_hot, and at ss_cold some samples never
+  tripped. The pair's own mismatch is about 1.6 mV at 28 um2, and a larger pair costs
+  converter gain through its gate capacitance, so 1.5 mV needs a different first stage. The channel meets its rows with margin: offset_sigma is
   1.03, 1.68 and 1.07 LSB (offset, 30 samples).
 - No operating point in the LFP bench at 0 C and 1.62 V once the comparator had its new
   loads (lfp, tt and ss_cold). Every DC method failed and the fallback transient found the
