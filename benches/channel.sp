@@ -17,9 +17,14 @@ cen en inn 100n
 rep ep inp 100meg
 ren en inn 100meg
 
+* FULL-SCALE TRIM AT CODE 2
+vtrim0 fs_trim0 0 0
+vtrim1 fs_trim1 0 {vdd}
+vtrim2 fs_trim2 0 0
+
 * CHANNEL
 vmode mode 0 0
-xafe vdd 0 inp inn iref mode settle trk rst step ramp comp afe
+xafe vdd 0 inp inn iref mode fs_trim0 fs_trim1 fs_trim2 settle trk rst step ramp comp afe
 
 * Some mismatch samples at ss_cold find no operating point unaided, so the search starts
 * with the OTA inputs and outputs at VDD/2 and may take more Newton iterations a step.

@@ -17,6 +17,11 @@ cen en inn 100n
 rep ep inp 100meg
 ren en inn 100meg
 
+* FULL-SCALE TRIM AT CODE 2
+vtrim0 fs_trim0 0 0
+vtrim1 fs_trim1 0 {vdd}
+vtrim2 fs_trim2 0 0
+
 * CONTROL, TRACKING
 vmode mode 0 0
 vsettle settle 0 0
@@ -24,7 +29,7 @@ vtrk trk 0 {vdd}
 vrst rst 0 {vdd}
 vstep step 0 0
 vramp ramp 0 0
-xafe vdd 0 inp inn iref mode settle trk rst step ramp comp afe
+xafe vdd 0 inp inn iref mode fs_trim0 fs_trim1 fs_trim2 settle trk rst step ramp comp afe
 
 * The input nodes reach their bias only through the pseudo-resistors, which the
 * operating point search cannot follow in the LFP band, so it is started at VCM.

@@ -8,7 +8,7 @@ lna differential and common-mode loop gain
 vdd vdd 0 {vdd}
 iref vdd iref 1u
 vmode mode 0 0
-xbias vdd 0 iref mode vcm vtune iblna ibcmp ibramp bias
+xbias vdd 0 iref mode 0 vdd 0 vcm vtune iblna ibcmp ibramp bias
 vcmp ibcmp 0 0.6
 vrmp ibramp 0 0.6
 

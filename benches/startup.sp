@@ -16,6 +16,12 @@ cen en inn 100n
 rep ep inp 100meg
 ren en inn 100meg
 
+* FULL-SCALE TRIM AT CODE 2
+* The pin high rises with the supply, as a tie to VDD does.
+vtrim0 fs_trim0 0 0
+btrim1 fs_trim1 0 v = v(vdd)
+vtrim2 fs_trim2 0 0
+
 * CONTROL
 * The controller holds TRK, RST and SETTLE high through reset and SETTLE for one
 * more frame, so SETTLE falls at 75 us. MODE goes to AP at 150 us and back at 300 us.
@@ -25,7 +31,7 @@ bsettle settle 0 v = v(vdd) * v(settle_gate)
 bmode mode 0 v = v(vdd) * v(mode_gate)
 vstep step 0 0
 vramp ramp 0 0
-xafe vdd 0 inp inn iref mode settle vdd vdd step ramp comp afe
+xafe vdd 0 inp inn iref mode fs_trim0 fs_trim1 fs_trim2 settle vdd vdd step ramp comp afe
 
 .control
 set num_threads=1

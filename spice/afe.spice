@@ -5,7 +5,7 @@ xn2 OUT MID VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xp2 OUT MID VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ copy of xn2 at twice the width
 .ends
 
-.subckt afe VDD VSS INP INN IREF MODE SETTLE TRK RST STEP RAMP COMP
+.subckt afe VDD VSS INP INN IREF MODE FS_TRIM0 FS_TRIM1 FS_TRIM2 SETTLE TRK RST STEP RAMP COMP
 
 * CONTROL BUFFERS
 xbm VDD VSS MODE MODE_B ctlbuf
@@ -16,7 +16,7 @@ xbp VDD VSS STEP STEP_B ctlbuf
 xba VDD VSS RAMP RAMP_B ctlbuf
 
 * SIGNAL CHAIN
-xbias VDD VSS IREF MODE_B VCM VTUNE IB_LNA IB_CMP IB_RAMP bias
+xbias VDD VSS IREF MODE_B FS_TRIM0 FS_TRIM1 FS_TRIM2 VCM VTUNE IB_LNA IB_CMP IB_RAMP bias
 xlna VDD VSS INP INN OUTP OUTN VCM VTUNE IB_LNA SETTLE_B lna
 xth VDD VSS OUTP OUTN TRK_B R S HOLDP HOLDN track_hold
 xramp VDD VSS IB_RAMP RST_B STEP_B RAMP_B R S ramp
