@@ -52,7 +52,7 @@ CHANNEL_RUN := $(BUILD)/signoff/dawrel.sim.channel/spec/channel/tt
 
 typical: cosim
 	signoff sim signoff/dawrel.toml channel --corner tt
-	$(PYTHON) measure/sinefit.py $(CHANNEL_RUN)/channel_codes.txt --t0 51.25e-6 --vdd 1.8 --print-codes
+	$(PYTHON) measure/sinefit.py $(CHANNEL_RUN)/channel_codes.txt --t0 51.25e-6 --vdd 1.8 --before 1.152e-3 --print-codes
 
 # PLOTS
 # The README's plots, from the typical corner. Needs matplotlib.

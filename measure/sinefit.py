@@ -72,10 +72,15 @@ def _finite_vector(values, what):
 
 
 # WRDATA DECODING
-def read_wrdata(path, vdd, max_edge=20e-9):
-    """Codes from the waveforms, each placed at the hold edge of its own frame."""
-    columns = _read_columns(path)
+def read_wrdata(path, vdd, max_edge=20e-9, before=None):
+    """Codes from the waveforms, each placed at the hold edge of its own frame.
+
+    With before, only the codes held before that time are kept.
+    """
+    columns = read_columns(path)
     time = columns["time"]
+    if before is not None and not (math.isfinite(before) and time[0] < before <= time[-1]):
+        raise SineFitError(f"the bound {before:.6g} s lies outside the run, {time[0]:.6g} to {time[-1]:.6g} s")
     low, high = 0.25 * vdd, 0.75 * vdd
     for name in SIGNALS:
         _check_levels(time, columns[name], low, high, max_edge, name)
@@ -100,11 +105,13 @@ def read_wrdata(path, vdd, max_edge=20e-9):
             if low < level < high:
                 raise SineFitError(f"{name} is {level:.3g} V at {middle:.6g} s, neither low nor high")
             code = 2 * code + int(level >= high)
-        samples.append((float(hold), code))
+        if before is None or hold < before:
+            samples.append((float(hold), code))
     return samples
 
 
-def _read_columns(path):
+def read_columns(path, signals=SIGNALS):
+    """{name: column} of time and the named signals of an ngspice wrdata file."""
     try:
         with open(path) as file:
             lines = [line.split() for line in file if line.strip()]
@@ -129,13 +136,13 @@ def _read_columns(path):
     table = np.array(rows)
 
     if header is None:
-        if width == len(SIGNALS) + 1:
-            header = ["time"] + SIGNALS
-        elif width == 2 * len(SIGNALS):
-            header = [name for signal in SIGNALS for name in ("time", signal)]
+        if width == len(signals) + 1:
+            header = ["time"] + signals
+        elif width == 2 * len(signals):
+            header = [name for signal in signals for name in ("time", signal)]
         else:
             raise SineFitError(
-                f"{path} has {width} columns and no names, expected time, {', '.join(SIGNALS)}")
+                f"{path} has {width} columns and no names, expected time, {', '.join(signals)}")
 
     scales = [index for index, name in enumerate(header) if name == "time"]
     if not scales:
@@ -144,7 +151,7 @@ def _read_columns(path):
         if not np.array_equal(table[:, index], table[:, scales[0]]):
             raise SineFitError(f"{path}: its time columns differ")
     columns = {"time": table[:, scales[0]]}
-    for name in SIGNALS:
+    for name in signals:
         if name not in header:
             raise SineFitError(f"{path} has no column {name}")
         columns[name] = table[:, header.index(name)]
@@ -209,6 +216,7 @@ def main(argv=None):
     parser.add_argument("--frequency", type=float, default=1e3, help="Hz")
     parser.add_argument("--ideal", type=float, default=102.4, help="ideal amplitude, codes")
     parser.add_argument("--max-edge", type=float, default=20e-9, help="longest edge between logic levels, s")
+    parser.add_argument("--before", type=float, help="fit only the codes held before this time, s")
     parser.add_argument("--ratio-range", type=float, nargs=2, metavar=("LOW", "HIGH"),
                         help="fail unless amplitude_ratio lies in this range")
     parser.add_argument("--print-codes", action="store_true", help="list each code at its hold edge")
@@ -217,7 +225,7 @@ def main(argv=None):
     try:
         if not options.vdd > 0:
             raise SineFitError("vdd must be positive")
-        samples = read_wrdata(options.wrdata, options.vdd, options.max_edge)
+        samples = read_wrdata(options.wrdata, options.vdd, options.max_edge, options.before)
         fit = fit_sine([time for time, _ in samples], [code for _, code in samples],
                        options.frequency, options.t0, options.ideal)
         if options.ratio_range:

@@ -45,7 +45,7 @@ def response_plot():
 
 def channel_plot():
     path = RUNS / "dawrel.sim.channel" / "spec" / "channel" / "tt" / "channel_codes.txt"
-    samples = sinefit.read_wrdata(path, 1.8)
+    samples = sinefit.read_wrdata(path, 1.8, before=1.152e-3)
     times = np.array([time for time, _ in samples])
     codes = np.array([code for _, code in samples])
     fit = sinefit.fit_sine(times, codes, 1e3, 51.25e-6, 102.4)

@@ -9,7 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "measure"))
 
-from sinefit import SIGNALS, SineFitError, fit_sine, read_wrdata  # noqa: E402
+from sinefit import SIGNALS, SineFitError, fit_sine, read_columns, read_wrdata  # noqa: E402
 
 CLOCK = 156.25e-9
 FRAME = 320 * CLOCK
@@ -271,3 +271,56 @@ def test_command_lists_codes(tmp_path):
     assert done.returncode == 0, done.stderr
     listed = [line.split() for line in done.stdout.splitlines() if line.strip().startswith("hold edge")]
     assert [int(words[-1]) for words in listed] == [int(code) for code in codes]
+
+
+# CODES BEFORE A CHANGE OF BAND
+def test_codes_before_bound(tmp_path):
+    codes = [None, 10, 20, 30, 40, 50]
+    path = write_wrdata(tmp_path / "run.txt", frame_waveforms(codes))
+    samples = read_wrdata(path, 1.8, before=4 * FRAME)
+    assert [code for _, code in samples] == [10, 20, 30]
+    assert [code for _, code in read_wrdata(path, 1.8, before=4 * FRAME + HOLD + EDGE)] == [10, 20, 30, 40]
+
+
+@pytest.mark.parametrize("bound", [float("nan"), float("inf"), -4 * FRAME, 0.0, 4e3, 100 * FRAME])
+def test_garbled_bound_fails(tmp_path, bound):
+    path = write_wrdata(tmp_path / "run.txt", frame_waveforms([None, 10, 20, 30]))
+    with pytest.raises(SineFitError, match="outside the run"):
+        read_wrdata(path, 1.8, before=bound)
+
+
+def test_command_fits_codes_before_bound(tmp_path):
+    times, codes = sine_codes(0.95, 0.0)
+    tail = [255 - int(code) for code in codes[:6]]
+    path = write_wrdata(tmp_path / "run.txt", frame_waveforms([None] + list(codes) + [None, None] + tail))
+    bound = 23 * FRAME + 10 * CLOCK
+
+    done = run_command(path, "--t0", FRAME, "--vdd", 1.8, "--before", bound)
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(figures["amplitude_ratio"]) == pytest.approx(0.95, abs=0.005)
+    assert int(figures["valid_codes"]) == 22
+
+    whole = run_command(path, "--t0", FRAME, "--vdd", 1.8)
+    assert whole.returncode == 0, whole.stderr
+    assert "valid_codes = 28" in whole.stdout
+
+
+@pytest.mark.parametrize("bound", ["1.152e3", "-1.152e-3", "1.152e-3x", "", "nan", str(10 * FRAME)])
+def test_command_garbled_bound_fails(tmp_path, bound):
+    times, codes = sine_codes(0.95, 0.0)
+    path = write_wrdata(tmp_path / "run.txt", frame_waveforms([None] + list(codes) + [None, None, 100]))
+    done = run_command(path, "--t0", FRAME, "--vdd", 1.8, "--before", bound)
+    assert done.returncode != 0
+    assert "amplitude_ratio" not in done.stdout
+
+
+def test_columns_by_name(tmp_path):
+    table = np.column_stack([np.linspace(0, 1e-6, 5), np.arange(5.0), np.arange(5.0) * 2])
+    path = tmp_path / "nodes.txt"
+    path.write_text("time v(xafe.r) v(comp)\n" + "\n".join(" ".join(map(str, row)) for row in table) + "\n")
+    columns = read_columns(path, ["comp", "r"])
+    assert list(columns["r"]) == [0, 1, 2, 3, 4]
+    assert list(columns["comp"]) == [0, 2, 4, 6, 8]
+    with pytest.raises(SineFitError, match="no column holdp"):
+        read_columns(path, ["comp", "holdp"])

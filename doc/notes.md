@@ -189,3 +189,94 @@ figure is on the schematic.
 
 The pseudo-resistor's 0.46 at ss_cold is past the 2x target, at −0.25 V in the AP band.
 The full-swing rows still hold there (ap_swing_gain 0.03 dB, ap_swing_distortion 0.76%).
+
+## Full-scale trim and power in both bands
+
+The trim bench runs the channel bench's own circuit and stimulus at one FS_TRIM code at a
+time. It reads the channel deck, sets the three trim sources, and stops at 1.152 ms, where
+that deck changes band. Each run is fitted by the channel's sine fit, with the channel's
+ratio window of 0.8 to 1.2 scaled to the code. Every unit sink copies IB_RAMP, so the code
+amplitude at code c is close to the one at code 2 times 16/(14 + c). The search runs code
+2, runs the code that this predicts, and steps one code up while a run measures above
+117/128 = 0.914 of ideal. It steps down when a measured ratio predicts that the code below
+meets the limit too, and it stops after four runs. full_scale_mv is 5 mV × 117 / (128 ×
+ratio) at the code picked. Every locked row stays at code 2.
+
+- The pick is the lowest code whose code amplitude is at most 0.914, which gives the
+  largest amplitude under it, because the amplitude falls as the code rises. The Dawrel
+  channel architecture (Signal chain) words its rule as the highest such code, which would
+  be code 7 wherever any code meets the limit, while its own examples (code 6 at ss_cold,
+  code 2 at ff_hot) are the lowest. We follow the examples.
+- The prediction holds to within 0.6% (trim, ss_cold: 1.1202 at code 2 predicts 0.8962 at
+  code 6, which measures 0.8989), so every corner needed one or two runs.
+
+| Corner | Ratio at code 2 | Code | Ratio at code | full_scale_mv | Runs |
+|---|---|---|---|---|---|
+| tt | 0.9817 | 4 | 0.8744 | 5.23 | 2 |
+| ss_cold | 1.1202 | 6 | 0.8989 | 5.08 | 2 |
+| ff_hot | 0.8667 | 2 | 0.8667 | 5.27 | 1 |
+| sf_cold | 1.1073 | 6 | 0.8912 | 5.13 | 2 |
+| fs_hot | 0.8710 | 2 | 0.8710 | 5.25 | 1 |
+
+All figures are from the trim bench on the schematic. The bench also reads the
+comparator's input common mode at each trip (the mean of the held nodes) and the ramp node
+R where each ramp stops, at the picked code. A 4 mV sine never trips at the top count, so
+both are also carried to it along a line through the trips. At sf_cold the line fits the
+crossings within 3.3 mV and R within 1.1 mV, and a quadratic moves the crossing at count
+255 by 10 mV (trim, sf_cold).
+
+| Corner, code | Crossing, lowest seen | Crossing at count 255 | R, lowest seen | R after 256 clocks |
+|---|---|---|---|---|
+| tt, 4 | 0.088 V | −0.006 V | 0.734 V | 0.559 V |
+| ss_cold, 6 | 0.013 V | −0.072 V | 0.583 V | 0.429 V |
+| ff_hot, 2 | 0.165 V | 0.063 V | 0.893 V | 0.702 V |
+| sf_cold, 6 | 0.008 V | −0.087 V | 0.602 V | 0.424 V |
+| fs_hot, 2 | 0.178 V | 0.078 V | 0.901 V | 0.717 V |
+
+- The ramp ends at least 0.42 V above ground at every corner, well above the sink stack's
+  0.25 V.
+- The crossing falls below ground at the top codes at the high-capacitance corners once
+  trimmed. At ss_cold and code 6 the crossing moves by 2.28 mV a count, so the step of 128
+  counts is about 0.59 V and the crossing at count 255 is near VCM − 0.88 V, where the hand
+  estimate gave 0.04 V. The held top plates go below ground by as much for an input in
+  range. A scratch run at ss_cold and code 6 with a 5.2 mV sine reached code 247 with the
+  crossing at −0.044 V, and the codes still followed the sine (ratio 0.8956 against 0.8989
+  at 4 mV, residual 0.62 LSB). The comparator therefore still resolves there, but outside
+  the 0 to 0.56 V that its budget names. The comparator and the converter are not changed
+  here.
+
+The channel bench now also draws supply in the AP band. After frame 22's code is out, MODE
+goes to AP at 1.152 ms, the controller holds SETTLE to the end of frame 24, and supply is
+averaged over frames 26 and 27 (1.30125 to 1.40125 ms), which start 149 us after the change.
+The LFP average stays over frames 1 to 21. power_uw is the larger of power_lfp_uw and
+power_ap_uw, and the sine fit takes only the codes held before 1.152 ms. That now includes
+frame 22's code, so the fit has 21 codes.
+
+| Corner | power_lfp_uw | power_ap_uw | VTUNE drift over the AP frames |
+|---|---|---|---|
+| tt | 35.23 | 36.54 | −0.001 mV |
+| ss_cold | 28.72 | 30.11 | −0.09 mV |
+| ff_hot | 43.26 | 43.94 | 0.00 mV |
+| sf_cold | 28.66 | 32.36 | 74.8 mV |
+| fs_hot | 44.08 | 44.24 | 0.00 mV |
+
+- The power row is judged at tt, 36.5 uW against 45 uW (channel, tt). AP is the larger band
+  at every corner.
+- With MODE held at LFP, a scratch copy of the channel deck drew 35.47 uW at tt over the same
+  two frames, so the AP band itself adds 1.07 uW (0.60 uA). That fits the eight unit
+  followers running at the replica follower's current in AP.
+- At sf_cold VTUNE still rises from 1.140 to 1.214 V across the AP frames, so the bias has
+  not settled there 250 us after the change of band (design review L2 and L5). power_ap_uw
+  at that corner is therefore not a settled figure. Power is judged at tt only.
+
+Channel figures with 21 codes (channel, schematic): amplitude_ratio 0.9817, 1.1202, 0.8667,
+1.1073 and 0.8710 at tt, ss_cold, ff_hot, sf_cold and fs_hot, and residual_lsb 0.33, 0.48,
+0.35, 1.94 and 0.35 LSB. At sf_cold the residual was 1.90 LSB with the first 20 codes. Its
+first two codes after SETTLE lie 4.6 and 5.9 LSB below the fitted sine while the ramp slope
+stays within 0.1% over those frames, and at code 6 the same corner fits to 0.55 LSB (trim,
+sf_cold). The cause lies outside the trim and the fit, and is still open.
+
+CPU time on one thread, as user time of `signoff sim` with other work on the machine: the
+channel bench (1.4015 ms) took 67 s at ss_cold, 74 s at tt and 80 s at sf_cold. The trim
+bench took 112 to 150 s at ss_cold over two runs of 53 to 76 s each, and 107 s at sf_cold.
+With its bound of four runs it takes at most about five minutes of CPU at a corner.
