@@ -4,7 +4,7 @@ import re
 
 import numpy as np
 
-from sinefit import SineFitError, read_columns
+from sinefit import SineFitError, crossing_times, read_columns
 
 NOMINAL = 2
 CODES = range(8)
@@ -138,9 +138,9 @@ def headroom(columns, vdd, start, stop, clock=CLOCK):
     if not (math.isfinite(vdd) and vdd > 0):
         raise TrimError("vdd must be a positive number")
     time = columns["time"]
-    rises = _crossings(time, columns["ramp"], vdd / 2, falling=False)
-    falls = _crossings(time, columns["ramp"], vdd / 2, falling=True)
-    trips = _crossings(time, columns["comp"], vdd / 2, falling=True)
+    rises = crossing_times(time, columns["ramp"], vdd / 2, falling=False)
+    falls = crossing_times(time, columns["ramp"], vdd / 2, falling=True)
+    trips = crossing_times(time, columns["comp"], vdd / 2, falling=True)
 
     counts, crossings, lengths, lows = [], [], [], []
     for rise in rises[(rises >= start) & (rises < stop)]:
@@ -177,9 +177,3 @@ def read_headroom(path, vdd, start, stop):
         raise TrimError(str(error)) from None
     return headroom(columns, vdd, start, stop)
 
-
-def _crossings(time, level, threshold, falling):
-    above = level >= threshold
-    index = np.flatnonzero(above[:-1] & ~above[1:] if falling else ~above[:-1] & above[1:])
-    fraction = (threshold - level[index]) / (level[index + 1] - level[index])
-    return time[index] + fraction * (time[index + 1] - time[index])

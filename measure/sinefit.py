@@ -85,8 +85,8 @@ def read_wrdata(path, vdd, max_edge=20e-9, before=None):
     for name in SIGNALS:
         _check_levels(time, columns[name], low, high, max_edge, name)
 
-    holds = _crossings(time, columns["trk"], vdd / 2, falling=True)
-    starts = _crossings(time, columns["trk"], vdd / 2, falling=False)
+    holds = crossing_times(time, columns["trk"], vdd / 2, falling=True)
+    starts = crossing_times(time, columns["trk"], vdd / 2, falling=False)
     samples = []
     for rise, fall in _pulses(time, columns["valid"], vdd / 2):
         earlier = holds[holds < rise]
@@ -188,7 +188,7 @@ def _check_levels(time, level, low, high, max_edge, name):
                 f"{name} stays neither low nor high from {time[first]:.6g} s to {time[last - 1]:.6g} s")
 
 
-def _crossings(time, level, threshold, falling):
+def crossing_times(time, level, threshold, falling):
     above = level >= threshold
     index = np.flatnonzero(above[:-1] & ~above[1:] if falling else ~above[:-1] & above[1:])
     fraction = (threshold - level[index]) / (level[index + 1] - level[index])
@@ -197,8 +197,8 @@ def _crossings(time, level, threshold, falling):
 
 def _pulses(time, level, threshold):
     """(rise, fall) of each whole pulse; one cut by the start or end of the run is left out."""
-    rises = _crossings(time, level, threshold, falling=False)
-    falls = _crossings(time, level, threshold, falling=True)
+    rises = crossing_times(time, level, threshold, falling=False)
+    falls = crossing_times(time, level, threshold, falling=True)
     pulses = []
     for rise in rises:
         later = falls[falls > rise]
