@@ -8,7 +8,7 @@ BUILD := build
 RTL := rtl/controller.sv
 BENCHES := controller_tb controller_reset_tb controller_reset_tb_gates
 
-.PHONY: all cosim test typical blocks plots reset-bench clean
+.PHONY: all cosim test typical blocks crossings plots reset-bench clean
 
 all: cosim $(BENCHES:%=$(BUILD)/%.vvp)
 
@@ -63,13 +63,21 @@ plots: cosim
 	$(PYTHON) scripts/plot_results.py
 
 # BLOCK BENCHES
-# Each block's own bench at the three corners. These are not sign-off rows.
+# Each block's own bench at the five corners. These are not sign-off rows.
 BLOCK_BENCHES := pseudores_swing ota_open_loop adc_cmp adc_ramp adc_th adc_frame cosim_smoke
 
 blocks: cosim
-	@for bench in $(BLOCK_BENCHES); do for corner in tt ss_cold ff_hot; do \
+	@for bench in $(BLOCK_BENCHES); do for corner in tt ss_cold ff_hot sf_cold fs_hot; do \
 		signoff sim benches/blocks/blocks.toml $$bench --corner $$corner | head -1; \
 	done; done
+
+# CROSSINGS
+# The block benches and the shortest channel benches, once at each crossing that the
+# signed-off corners leave out. Run by hand, and recorded in the design notes.
+CROSSING_BENCHES := $(BLOCK_BENCHES) lfp ap loop startup swing channel
+
+crossings: cosim
+	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --out $(BUILD)/signoff/crossings
 
 # Reset test on the RTL and on the gate netlist, printed as figures for sign-off.
 reset-bench: $(BUILD)/controller_reset_tb.vvp $(BUILD)/controller_reset_tb_gates.vvp
