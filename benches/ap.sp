@@ -29,9 +29,14 @@ vstep step 0 0
 vramp ramp 0 0
 xafe vdd 0 inp inn iref mode fs_trim0 fs_trim1 fs_trim2 settle trk rst step ramp comp afe
 
-* The input nodes reach their bias only through the pseudo-resistors, which the
-* operating point search cannot follow in the LFP band, so it is started at VCM.
+* SETTLE closes each OTA input onto its output and leaves every node of the feedback
+* network at VCM, so the operating point search starts from there. With SETTLE low the
+* LNA has one operating point, but a search from zero can stall in the picoampere nodes
+* of the feedback resistors.
 .nodeset v(xafe.xlna.gp)={vdd/2} v(xafe.xlna.gn)={vdd/2} v(xafe.outp)={vdd/2} v(xafe.outn)={vdd/2}
++ v(xafe.xlna.xloop.rp1)={vdd/2} v(xafe.xlna.xloop.rp2)={vdd/2} v(xafe.xlna.xloop.rp3)={vdd/2} v(xafe.xlna.xloop.rn1)={vdd/2} v(xafe.xlna.xloop.rn2)={vdd/2} v(xafe.xlna.xloop.rn3)={vdd/2}
++ v(xafe.xlna.xloop.xrp1.m)={vdd/2} v(xafe.xlna.xloop.xrp2.m)={vdd/2} v(xafe.xlna.xloop.xrp3.m)={vdd/2} v(xafe.xlna.xloop.xrp4.m)={vdd/2}
++ v(xafe.xlna.xloop.xrn1.m)={vdd/2} v(xafe.xlna.xloop.xrn2.m)={vdd/2} v(xafe.xlna.xloop.xrn3.m)={vdd/2} v(xafe.xlna.xloop.xrn4.m)={vdd/2}
 
 .control
 set num_threads=1
@@ -51,7 +56,7 @@ meas ac gain_peak_db max gain
 let corner_level = gain_peak_db - 3
 meas ac hp_hz when gain=corner_level rise=1
 meas ac lp_hz when gain=corner_level fall=last
-if hp_hz lt 1 or lp_hz lt 1
+if gain_peak_db lt 30 or hp_hz lt 1 or lp_hz lt 1
   echo "ap: measure failed"
   quit 1
 end

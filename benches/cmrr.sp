@@ -31,9 +31,14 @@ vstep step 0 0
 vramp ramp 0 0
 xafe vdd 0 inp inn iref mode fs_trim0 fs_trim1 fs_trim2 settle trk rst step ramp comp afe
 
-* The input nodes reach their bias only through the pseudo-resistors, which the
-* operating point search cannot follow in the LFP band, so it is started at VCM.
+* SETTLE closes each OTA input onto its output and leaves every node of the feedback
+* network at VCM, so the operating point search starts from there. With SETTLE low the
+* LNA has one operating point, but a search from zero can stall in the picoampere nodes
+* of the feedback resistors.
 .nodeset v(xafe.xlna.gp)={vdd/2} v(xafe.xlna.gn)={vdd/2} v(xafe.outp)={vdd/2} v(xafe.outn)={vdd/2}
++ v(xafe.xlna.xloop.rp1)={vdd/2} v(xafe.xlna.xloop.rp2)={vdd/2} v(xafe.xlna.xloop.rp3)={vdd/2} v(xafe.xlna.xloop.rn1)={vdd/2} v(xafe.xlna.xloop.rn2)={vdd/2} v(xafe.xlna.xloop.rn3)={vdd/2}
++ v(xafe.xlna.xloop.xrp1.m)={vdd/2} v(xafe.xlna.xloop.xrp2.m)={vdd/2} v(xafe.xlna.xloop.xrp3.m)={vdd/2} v(xafe.xlna.xloop.xrp4.m)={vdd/2}
++ v(xafe.xlna.xloop.xrn1.m)={vdd/2} v(xafe.xlna.xloop.xrn2.m)={vdd/2} v(xafe.xlna.xloop.xrn3.m)={vdd/2} v(xafe.xlna.xloop.xrn4.m)={vdd/2}
 
 .control
 set num_threads=1
@@ -48,6 +53,10 @@ let cm_gain = abs(v(xafe.outp) - v(xafe.outn))
 let dm_gain_db = db(ac1.dm_gain)
 let cm_gain_db = db(cm_gain)
 let cmrr_1k_db = dm_gain_db - cm_gain_db
+if dm_gain_db lt 30
+  echo "cmrr: the operating point is not the working one"
+  quit 1
+end
 echo "dm_gain_db = $&dm_gain_db"
 echo "cm_gain_db = $&cm_gain_db"
 echo "cmrr_1k_db = $&cmrr_1k_db"

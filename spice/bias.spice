@@ -38,24 +38,62 @@ xpm MODEB MODE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 xnm MODEB MODE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * REPLICA
-* The replica follower and PMOS copy one pseudo-resistor unit at zero signal. In LFP mode the replica
-* follower is sunk by 50 sinks instead of one, so each unit follower carries 50 times less current
-* than the replica's. The unit conductance falls by about 150, because the PMOS slope factor is lower than the NMOS one.
-xmfr VDD VCM GR GR sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42          $ copy of the unit follower, deep n-well, body at source
-xmsa GA VTUNE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42       $ copy of the unit sink
-xswa GA MODE GR VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42        $ AP selects one sink
-xmsl GL VTUNE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 m=50 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ 50 copies of the unit sink, about 150 times less unit conductance
-xswl GL MODEB GR VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ LFP selects the bank
-xmr D GR VCM VCM sky130_fd_pr__pfet_01v8 w=0.42 l=8 m=20 ad=0.12 as=0.12 pd=1.42 ps=1.42        $ twenty unit copies share 2 nA, 100 pA each
+* Twenty copies of the unit's PMOS in a diode at 2 nA set VP, the gate voltage at which a
+* unit device carries 100 pA. The servo moves VTA until the follower replica's source GR
+* sits at VP, so in AP mode every unit follower carries the replica follower's current.
+xmr1 VP VP VCM VCM sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ copy of the unit PMOS
+xmr2 VP VP VCM VCM sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ copy of the unit PMOS
+xmr3 VP VP VCM VCM sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ copy of the unit PMOS
+xmr4 VP VP VCM VCM sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ copy of the unit PMOS
+xmr5 VP VP VCM VCM sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ copy of the unit PMOS
+xmr6 VP VP VCM VCM sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ copy of the unit PMOS
+xmr7 VP VP VCM VCM sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ copy of the unit PMOS
+xmr8 VP VP VCM VCM sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ copy of the unit PMOS
+xmr9 VP VP VCM VCM sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ copy of the unit PMOS
+xmr10 VP VP VCM VCM sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ copy of the unit PMOS
+xmr11 VP VP VCM VCM sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ copy of the unit PMOS
+xmr12 VP VP VCM VCM sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ copy of the unit PMOS
+xmr13 VP VP VCM VCM sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ copy of the unit PMOS
+xmr14 VP VP VCM VCM sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ copy of the unit PMOS
+xmr15 VP VP VCM VCM sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ copy of the unit PMOS
+xmr16 VP VP VCM VCM sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ copy of the unit PMOS
+xmr17 VP VP VCM VCM sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ copy of the unit PMOS
+xmr18 VP VP VCM VCM sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ copy of the unit PMOS
+xmr19 VP VP VCM VCM sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ copy of the unit PMOS
+xmr20 VP VP VCM VCM sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ copy of the unit PMOS
+xnp VP PN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ sinks 2 nA from the replica
+xnq PN PN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ diode for xnp
+xpq PN PR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ one 2 nA unit
+xnr PR IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ 100 nA
+xpr PR PR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=50 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ fifty units of 2 nA
 
-* REPLICA LOOP
-* VTUNE is the loop's only high-impedance node, and the sinks' gates are its capacitance.
-* The mirror at D is short and small, because its pole must stay far above the loop's
-* crossover near 80 kHz.
-xnd D D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42               $ diode for the replica current
-xnx VTUNE D VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 m=8 ad=0.12 as=0.12 pd=1.42 ps=1.42       $ eight times the replica current
-xnr PR IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58               $ 100 nA
-xpr PR PR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=25 ad=0.29 as=0.29 pd=2.58 ps=2.58            $ 25 units, 4 nA each
-xpx VTUNE PR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=4 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ 16 nA, eight times the 2 nA target
+* FOLLOWER REPLICA
+xmfr VDD VCM GR GR sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ copy of the unit follower, deep n-well, body at source
+xmsa GR VTA VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26   $ copy of the unit sink
+
+* SERVO
+* GR carries only a few fF, so its pole stays above the servo's crossover near 35 kHz
+* even at fs and 70 C, where the follower replica runs at 0.25 nA.
+xat AT PR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 m=12 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 24 nA tail, about 20 mV/us of slew at VTA
+xag NA GR AT AT sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42      $ small, to keep the capacitance on GR low
+xav VTA VP AT AT sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42     $ copy of xag
+xla NA NA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ mirror load, saturated down to VTA near 0.15 V
+xlb VTA NA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58      $ copy of xla
+xcvt VTA VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22                                        $ about 1 pF, sets the crossover
+
+* LFP DIVIDER
+* A copy of the unit sink at VTA carries the replica follower's current into a diode of
+* unit sinks, so a unit sink at VTL carries a fiftieth of it and the unit conductance
+* falls by about 150. The diode holds 60 copies rather than 50, because the unit sinks
+* sit at a higher drain voltage than the diode and carry more through drain-induced
+* barrier lowering.
+xsn X VTA VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 ad=0.24 as=0.24 pd=2.26 ps=2.26     $ copy of the unit sink
+xdd X X VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ mirror diode, 0.25 nA to 0.23 uA over the corners
+xdm VTL X VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ copy of xdd
+xmsl VTL VTL VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=1 m=60 ad=0.24 as=0.24 pd=2.26 ps=2.26  $ 60 copies of the unit sink
+
+* BAND SELECT
+xsa VTUNE MODE VTA VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42   $ VTA stays below 0.6 V, so one nfet passes it
+xsl VTUNE MODEB VTL VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42  $ copy of xsa
 
 .ends

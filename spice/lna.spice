@@ -24,7 +24,7 @@ xc2n GN OUTP sky130_fd_pr__cap_mim_m3_1 w=10 l=10          $ copy of xc2p
 
 * FEEDBACK RESISTORS
 * Four units in series keep each pair within about 60 mV at full-scale swing, so the
-* conductance moves by less than 1.5 times.
+* large-signal conductance stays within 2x of the small-signal one.
 xrp1 GP RP1 VTUNE VDD VSS pseudores
 xrp2 RP1 RP2 VTUNE VDD VSS pseudores
 xrp3 RP2 RP3 VTUNE VDD VSS pseudores
