@@ -41,11 +41,21 @@ xafe vdd 0 inp inn iref mode fs_trim0 fs_trim1 fs_trim2 settle trk rst step ramp
 .control
 set num_threads=1
 save v(xafe.outp) v(xafe.outn) v(xafe.vtune) v(xafe.vcm) v(xafe.xlna.gp) v(xafe.xlna.gn) i(vdd)
++ v(xafe.xbias.vp) v(xafe.xbias.gr)
 op
 let vtune_v = v(xafe.vtune)
 let input_offset_mv = 1000*(v(xafe.xlna.gp) - v(xafe.vcm))
 let output_offset_mv = 1000*(v(xafe.outp) - v(xafe.outn))
 echo "vtune_v = $&vtune_v"
+
+* REPLICA HEADROOM
+* VP is the unit gate at rest, and the follower replica's sink needs about 0.1 V there.
+let replica_gate_v = v(xafe.xbias.vp)
+let servo_error_mv = 1000*(v(xafe.xbias.gr) - v(xafe.xbias.vp))
+let replica_follower_na = 1e9*@m.xafe.xbias.xmfr.msky130_fd_pr__nfet_01v8[id]
+echo "replica_gate_v = $&replica_gate_v"
+echo "servo_error_mv = $&servo_error_mv"
+echo "replica_follower_na = $&replica_follower_na"
 echo "input_node_minus_vcm_mv = $&input_offset_mv"
 echo "output_offset_mv = $&output_offset_mv"
 

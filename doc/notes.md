@@ -179,7 +179,7 @@ figure is on the schematic.
 |---|---|---|---|
 | ota_open_loop, A0 | 85.4 dB | 82.6 dB | 84.6 dB |
 | ota_open_loop, unity-gain frequency | 1.98 MHz | 1.90 MHz | 1.81 MHz |
-| pseudores_swing, worst large-signal over small-signal conductance | 0.61 | 0.46 | 0.74 |
+| pseudores_swing, worst large-signal over small-signal conductance | 0.70 | 0.63 | 0.76 |
 | adc_cmp, delay (nominal) | 0.07 clocks | 0.77 clocks | −0.46 clocks |
 | adc_ramp, mid-scale error | −0.05 LSB | −0.06 LSB | 0.23 LSB |
 | adc_th, droop of the held positive side in 40 us | −0.49 mV | −0.46 mV | −0.51 mV |
@@ -187,5 +187,134 @@ figure is on the schematic.
 | adc_frame, mid-scale error | −0.18 LSB | 0.52 LSB | −0.83 LSB |
 | cosim_smoke, code | 173 | 173 | 173 |
 
-The pseudo-resistor's 0.46 at ss_cold is past the 2x target, at −0.25 V in the AP band.
-The full-swing rows still hold there (ap_swing_gain 0.03 dB, ap_swing_distortion 0.76%).
+The pseudores_swing and ota_open_loop rows were rerun after the rework in the next section,
+with VTUNE from the replica bias. The other rows are from the circuit before it.
+
+## Corners and overload of the LNA and its bias
+
+The pseudo-resistor units and the replica bias were reworked for the skewed corners, where
+the review found slow settling, a gate with no room to swing and a bench that stopped in a
+state far from the working one. Every figure here is from the schematic, and names the
+bench and the corner that gave it. A run named a probe is a private deck on the same
+configuration that is not committed.
+
+### Pseudo-resistor unit
+
+- No room for the gate at sf, 0 C and 1.62 V. The 0.42/8 um PMOS needed 0.77 V of
+  source-gate voltage for 100 pA there (0.66 V at tt, 27 C), against a VCM of 0.81 V, so
+  the unit gates rested at 39 mV, the replica follower ran at 339 nA in strong inversion
+  and VTUNE sat at 1.26 V (ap, sf_cold). A gate that must follow its midpoint 0.22 V down
+  at full swing could not, which gave 1.016 dB and 4.05% (swing, sf_cold). A probe of
+  single pfet_01v8 devices at 100 pA showed that width hardly matters (1, 2 and 4 um at
+  L = 0.5 um are within 5 mV of each other) while length does. The unit PMOS is now
+  1/0.35 um, which needs 0.47 V at tt and 0.61 V at sf, 0 C. The gate rests at 0.19 V at
+  sf_cold (replica_gate_v, ap) and the follower replica carries 225 nA there.
+- The unit sink has four times the follower's W/L, so it stays saturated with its drain
+  near 0.1 V. With 1/0.5 um devices and a sink of equal W/L, pseudores_swing gave 0.41 at
+  sf_cold in the AP band, and 0.44 with the wider sink. With 1/0.35 um devices it gives
+  0.70 (tt), 0.63 (ss_cold), 0.76 (ff_hot), 0.55 (sf_cold) and 0.76 (fs_hot), and 0.74 at
+  ss, 70 C, 1.62 V and 0.65 at ff, 0 C, 1.62 V. The bench now takes VTUNE from the
+  replica bias in both bands instead of two fixed values.
+- Midpoint pumped above VDD at a change of band. A midpoint had no capacitance of its own
+  except to its gate, so its charge held the follower's gate-source voltage. When the unit
+  sinks dropped to a fiftieth at a change to LFP, gate and midpoint rose together towards
+  VDD. A startup probe saved the stack nodes: 2.47 V on a midpoint at 1.98 V (fs_hot, on
+  the circuit before the rework) and 2.13 V at 1.62 V (sf_cold, with the new units and
+  before the capacitor). In LFP the units then stay off for milliseconds. Each midpoint
+  now has a 2/2 um nfet capacitor to VSS, about 30 fF, and in the same probe the end
+  units' midpoints move by at most 35 mV at either change of band.
+- The inner nodes of each stack start from ground at power-up and come up at the
+  saturated current of the units beside them. At sf_cold the middle node is still 140 mV
+  below VCM 450 us after power-up (startup probe), and in LFP such a node can take
+  milliseconds. The circuit before the rework did the same (0.13 V on the first inner node
+  at 149 us, fs_hot). The operating point they reach is the working one.
+
+### Replica bias
+
+- Slow settling at both skews. The loop's pull-up was 16 nA into about 2 pF of sink gates
+  while its pull-down through the 8x mirror was unbounded. At fs_hot in LFP VTUNE wandered
+  by about 50 mV with a period near 40 us, and at the change to LFP it fell to ground and
+  took 148 us to return (startup probe, fs_hot). At sf_cold the strong-inversion follower
+  made VTUNE move by 0.6 V between bands. With the shorter PMOS the same loop oscillated
+  between 0.03 and 0.32 V at fs_hot in LFP, since the follower replica carries only
+  0.25 nA there at 70 C.
+- The bias now works in three parts. Twenty unit PMOS copies in a diode at 2 nA give VP,
+  the gate voltage for 100 pA a device. A PMOS-pair servo drives VTA until the source of
+  the follower replica equals VP. A copy of the unit sink at VTA feeds a pfet mirror into a
+  diode of unit sinks, whose gate VTL carries a fiftieth of the follower current into each
+  unit sink, and MODE passes VTA or VTL to VTUNE. The servo loop is the same in both
+  bands, so a change of band no longer disturbs it.
+- A first servo kept the LFP bank of sinks on the follower replica's node. Their drains put
+  about 30 fF there, and with the 1/0.35 um units the phase margin at fs_hot was 18 to
+  34 deg (loop-gain probe, servo broken at its input). With the bank moved into the
+  divider and a 0.42/4 um input pair, the node carries about 3 fF, and the probe
+  gives crossovers of 33 to 38 kHz with a phase margin of at least 81 deg in both bands at
+  every corner. bias_servo, a 5% step of IREF, gives no overshoot at tt and sf_cold, 0.1%
+  at fs_hot, and settles within 5% in 8 to 15 us.
+- The divider's diode holds 60 sinks. With 50, the ratio of follower currents between the
+  bands was only 36 to 48, because the unit sinks sit at a higher drain voltage than the
+  diode and carry more through drain-induced barrier lowering. With 60 it is 43 at fs_hot
+  and 56 at sf_cold (loop-gain probe).
+- startup gives settle_us of 33.6, 66.4, 52.2, 52.5 and 74.0 us (tt, ss_cold, ff_hot,
+  sf_cold, fs_hot). VTUNE is last only at fs_hot, where VTL settles with 0.25 nA. At ss,
+  70 C, 1.62 V it is 82.5 us, set by the output common mode as before the rework.
+  mode_to_lfp_us is 0.45, 0.15, 1.62, 0.03 and 19.0 us, and mode_to_ap_us is 4 to 6 ns,
+  since VTUNE is now switched between two settled nodes.
+- LFP corner. The lfp bench gives 0.91 Hz (sf, 0 C, 1.62 V) to 6.33 Hz (fs, 70 C, 1.98 V),
+  and the input node sits 52 mV below VCM at sf, 70 C, 1.62 V (110 mV before). The AP
+  corner spans 262.6 Hz (sf, 70 C, 1.62 V) to 424.2 Hz (fs, 0 C, 1.98 V).
+- Power. The channel bench run in the AP band at tt (a private copy with MODE high) gives
+  35.21 uW against 35.11 uW in LFP. Before the rework the AP band cost 36.46 uW against
+  35.23 uW, mostly in sixteen unit followers at about 40 nA each.
+
+### Overload and the operating point
+
+- The LNA with SETTLE low has no second equilibrium, before or after the rework. A probe
+  on the circuit before the rework started from the state that the lfp bench had reported
+  at sf, 0 C, 1.62 V (inputs 20 to 120 mV above ground, outputs at 1.43 V, the gates of
+  the three units nearest each input at ground) and ran 400 s: the inputs climbed at about
+  7 mV/s, some 140 fA into 20 pF, and the LNA was back in its working state after about
+  100 s. That state is a crawl, carried by a unit whose gate cannot go below ground, not
+  an equilibrium.
+- On the new circuit a probe holds both OTA inputs 734 mV below VCM through a switch and
+  releases them at 1 ms (sf, 0 C, 1.62 V). The inputs are back within 20 mV after 0.3 s in
+  AP. In LFP the outputs return between 30 and 40 s and the inputs are within 70 mV at
+  60 s, because the only path is the saturated current of the unit next to each input,
+  16 mV/s, or about 0.33 pA into 20 pF, against 7 mV/s before the rework. That is the
+  large-signal limit of the LFP band, and SETTLE clears it within microseconds.
+- An input overload of 0.5 V differential and 0.5 V common mode for 1 ms, after SETTLE as
+  the controller drives it, is over within 20 mV 2.3 ms after the pulse in AP and 0.13 s
+  in LFP (probe, sf_cold).
+- Why the bench stopped. With gmin = 1e-15 S from every node, gmin stepping drags the
+  picoampere nodes of the feedback network to ground, where the units are off and gmin
+  balances their leakage. The search stalls there, source stepping starts from the same
+  place, and the last fallback returns the end of a 10 us transient, which is the state
+  in the review (inputs 748 mV low, VTUNE near ground). Runs in the HSPICE compatibility
+  mode that sign-off uses found these settings failing: nodesets on the four LNA
+  terminals at sf, 0 C, 1.62 V (lfp), a search from zero in sample 10 of cmrr at sf_cold,
+  and noopiter at sf, 0 C, 1.62 V (lfp) and in two cmrr samples. itl1 = 2000 converged in
+  every run of an earlier version but doubled the time of cmrr. The lfp, ap, cmrr and
+  swing benches now start the search with every node of the feedback network at VDD/2,
+  the state that SETTLE leaves, and each fails when its operating point is not the
+  working one (gain under 30 dB). With one equilibrium this picks no state.
+- The comparator's 25 nA lift is still needed. On a private copy without its four lift
+  devices, lfp converged at 17 of its 20 corners and ends and failed at 0 C and 1.62 V at
+  ss_cold, sf_cold and fs_hot, where the transient fallback again left a gain of −78 dB.
+
+### Whole channel
+
+- channel at sf_cold reads two codes 8 low, 232 for 240 at the hold edge of 355.6 us and
+  196 for 204 at 455.6 us, and residual_lsb rises from 1.90 to 2.67 LSB. The LNA output at
+  those hold edges differs from the run before the rework by 0.26 and 0.33 mV. In both runs
+  COMP dips from 1.6 V to 0.73 V about eight clocks before the comparator trips (at
+  397.62 us, with the trip at 398.83 us before the rework). The dip lasted 36 ns before the
+  rework and 67 ns after it, and the controller now takes it for the trip and stops the
+  ramp.
+- channel at tt gives 35.1 uW, amplitude 0.983 and a residual of 0.31 LSB.
+
+### CPU time
+
+User time of `signoff sim` on one thread after the rework: cmrr 43 to 136 s for its
+30 samples (slowest at sf_cold, against 29 s at tt before the rework), startup 9 to 29 s
+(slowest at fs_hot), swing 9 to 17 s, lfp 6 to 11 s and ap 6 to 9 s for their four ends,
+and loop 4 to 6 s.
