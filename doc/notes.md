@@ -250,7 +250,7 @@ configuration that is not committed.
   divider and a 0.42/4 um input pair, the node carries about 3 fF, and the probe
   gives crossovers of 33 to 38 kHz with a phase margin of at least 81 deg in both bands at
   every corner. bias_servo, a 5% step of IREF, gives no overshoot at tt and sf_cold, 0.1%
-  at fs_hot, and settles within 5% in 8 to 15 us.
+  at fs_hot, and settles within 5% in 8 to 16 us.
 - The divider's diode holds 60 sinks. With 50, the ratio of follower currents between the
   bands was only 36 to 48, because the unit sinks sit at a higher drain voltage than the
   diode and carry more through drain-induced barrier lowering. With 60 it is 43 at fs_hot
