@@ -29,9 +29,14 @@ vstep step 0 0
 vramp ramp 0 0
 xafe vdd 0 inp inn iref mode fs_trim0 fs_trim1 fs_trim2 settle trk rst step ramp comp afe
 
-* The input nodes reach their bias only through the pseudo-resistors, which the
-* operating point search cannot follow in the LFP band, so it is started at VCM.
+* SETTLE closes each OTA input onto its output and leaves every node of the feedback
+* network at VCM, so the operating point search starts from there. With SETTLE low the
+* LNA has one operating point, but a search from zero can stall in the picoampere nodes
+* of the feedback resistors.
 .nodeset v(xafe.xlna.gp)={vdd/2} v(xafe.xlna.gn)={vdd/2} v(xafe.outp)={vdd/2} v(xafe.outn)={vdd/2}
++ v(xafe.xlna.xloop.rp1)={vdd/2} v(xafe.xlna.xloop.rp2)={vdd/2} v(xafe.xlna.xloop.rp3)={vdd/2} v(xafe.xlna.xloop.rn1)={vdd/2} v(xafe.xlna.xloop.rn2)={vdd/2} v(xafe.xlna.xloop.rn3)={vdd/2}
++ v(xafe.xlna.xloop.xrp1.m)={vdd/2} v(xafe.xlna.xloop.xrp2.m)={vdd/2} v(xafe.xlna.xloop.xrp3.m)={vdd/2} v(xafe.xlna.xloop.xrp4.m)={vdd/2}
++ v(xafe.xlna.xloop.xrn1.m)={vdd/2} v(xafe.xlna.xloop.xrn2.m)={vdd/2} v(xafe.xlna.xloop.xrn3.m)={vdd/2} v(xafe.xlna.xloop.xrn4.m)={vdd/2}
 
 .control
 set num_threads=1
@@ -40,6 +45,15 @@ let vtune_v = v(xafe.vtune)
 let input_offset_mv = 1000*(v(xafe.xlna.gp) - v(xafe.vcm))
 let output_offset_mv = 1000*(v(xafe.outp) - v(xafe.outn))
 echo "vtune_v = $&vtune_v"
+
+* REPLICA HEADROOM
+* VP is the unit gate at rest, and the follower replica's sink needs about 0.1 V there.
+let replica_gate_v = v(xafe.xbias.vp)
+let servo_error_mv = 1000*(v(xafe.xbias.gr) - v(xafe.xbias.vp))
+let replica_follower_na = 1e9*@m.xafe.xbias.xmfr.msky130_fd_pr__nfet_01v8[id]
+echo "replica_gate_v = $&replica_gate_v"
+echo "servo_error_mv = $&servo_error_mv"
+echo "replica_follower_na = $&replica_follower_na"
 echo "input_node_minus_vcm_mv = $&input_offset_mv"
 echo "output_offset_mv = $&output_offset_mv"
 
@@ -51,7 +65,7 @@ meas ac gain_peak_db max gain
 let corner_level = gain_peak_db - 3
 meas ac hp_hz when gain=corner_level rise=1
 meas ac lp_hz when gain=corner_level fall=last
-if hp_hz lt 1 or lp_hz lt 1
+if gain_peak_db lt 30 or hp_hz lt 1 or lp_hz lt 1
   echo "ap: measure failed"
   quit 1
 end
