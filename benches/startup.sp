@@ -1,4 +1,4 @@
-bias and lna start-up after a supply ramp, and vtune after a change of mode
+bias and lna start-up after a supply ramp, and the band change after a change of mode
 .include $ROOT/spice/afe.spice
 
 * SUPPLY RAMP
@@ -36,7 +36,7 @@ xafe vdd 0 inp inn iref mode fs_trim0 fs_trim1 fs_trim2 settle vdd vdd step ramp
 .control
 set num_threads=1
 save v(vdd) v(xafe.vtune) v(xafe.vcm) v(xafe.ib_lna) v(xafe.ib_cmp) v(xafe.xcmp.ref_src) v(xafe.ib_ramp)
-+ v(xafe.outp) v(xafe.outn) v(xafe.xlna.gp) v(xafe.xlna.gn)
++ v(xafe.outp) v(xafe.outn) v(xafe.xlna.gp) v(xafe.xlna.gn) v(xafe.xlna.xloop.xrp1.g) v(xafe.xlna.xloop.xrn1.g)
 tran 20n 450u 0 100n
 
 let t90 = 10u
@@ -79,18 +79,40 @@ let output_difference_mv = 1000 * output_difference
 echo "input_minus_vcm_at_release_mv = $&input_minus_vcm_mv"
 echo "output_difference_mv = $&output_difference_mv"
 
-* VTUNE AFTER A CHANGE OF MODE
-meas tran vtune_ap find v(xafe.vtune) at=299u
-meas tran vtune_lfp find v(xafe.vtune) at=449u
-let outside_ap = (abs(v(xafe.vtune) - vtune_ap) gt 0.01) + (time lt 150u)
-let outside_lfp = (abs(v(xafe.vtune) - vtune_lfp) gt 0.01) + (time lt 300u)
-meas tran ap_last when outside_ap=0.5 fall=last to=299u
-meas tran lfp_last when outside_lfp=0.5 fall=last to=449u
+* BAND CHANGE
+* A band has changed once VTUNE and the gates of the units next to the OTA inputs are
+* within 10 mV of their new values. The gates follow VTUNE through the unit followers.
+set band_signals = ( xafe.vtune xafe.xlna.xloop.xrp1.g xafe.xlna.xloop.xrn1.g )
+set band_labels = ( vtune gate_p gate_n )
+let ap_last = 150u
+let lfp_last = 300u
+let index = 1
+repeat 3
+  set signal = $band_signals[$&index]
+  set label = $band_labels[$&index]
+  meas tran final_ap find v($signal) at=299u
+  meas tran final_lfp find v($signal) at=449u
+  let outside_ap = (abs(v($signal) - final_ap) gt 0.01) + (time lt 150u)
+  let outside_lfp = (abs(v($signal) - final_lfp) gt 0.01) + (time lt 300u)
+  meas tran signal_ap_last when outside_ap=0.5 fall=last to=299u
+  meas tran signal_lfp_last when outside_lfp=0.5 fall=last to=449u
+  let signal_ap_us = 1e6 * (signal_ap_last - 150u)
+  let signal_lfp_us = 1e6 * (signal_lfp_last - 300u)
+  echo "to_ap_us_$label = $&signal_ap_us"
+  echo "to_lfp_us_$label = $&signal_lfp_us"
+  echo "ap_v_$label = $&final_ap"
+  echo "lfp_v_$label = $&final_lfp"
+  if signal_ap_last gt ap_last
+    let ap_last = signal_ap_last
+  end
+  if signal_lfp_last gt lfp_last
+    let lfp_last = signal_lfp_last
+  end
+  let index = index + 1
+end
 let mode_to_ap_us = 1e6 * (ap_last - 150u)
 let mode_to_lfp_us = 1e6 * (lfp_last - 300u)
 echo "mode_to_ap_us = $&mode_to_ap_us"
 echo "mode_to_lfp_us = $&mode_to_lfp_us"
-echo "vtune_ap_v = $&vtune_ap"
-echo "vtune_lfp_v = $&vtune_lfp"
 .endc
 .end
