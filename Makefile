@@ -64,7 +64,7 @@ plots: cosim
 
 # BLOCK BENCHES
 # Each block's own bench at the five corners. These are not sign-off rows.
-BLOCK_BENCHES := pseudores_swing ota_open_loop adc_cmp adc_ramp adc_th adc_frame cosim_smoke
+BLOCK_BENCHES := pseudores_swing bias_servo ota_open_loop adc_cmp adc_ramp adc_th adc_frame cosim_smoke
 
 blocks: cosim
 	@for bench in $(BLOCK_BENCHES); do for corner in tt ss_cold ff_hot sf_cold fs_hot; do \

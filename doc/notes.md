@@ -14,12 +14,14 @@ with estimated wire loads, because no block is drawn yet.
   to 0.71 of its small-signal value at tt, and within 0.46 to 0.78 over the three corners
   (pseudores_swing, VTUNE held at 0.45 and 0.65 V). The one value past 2x is ss_cold at
   −0.25 V in the AP band.
-- The band is chosen by the ratio of follower currents, not by a wider replica. The replica
-  always carries 2 nA (100 pA in each of its 20 unit devices). In LFP mode its follower is
-  sunk by 50 copies of the unit sink instead of one, so each unit follower carries 50 times
-  less current and the unit conductance falls by about 150, because the PMOS slope factor is
-  below the NMOS one. The replica current then never changes with the band, and VTUNE
-  moves by about 0.2 V without slewing a picoamp node.
+- The band is chosen by the ratio of follower currents, not by a wider replica. Twenty
+  copies of the unit PMOS in a diode at 2 nA set the gate voltage at which a unit device
+  carries 100 pA, and a servo holds the replica follower's source there. A copy of the unit
+  sink at the servo's output feeds a diode of 60 unit sinks, whose gate gives each unit
+  follower about a fiftieth of the replica follower's current, and MODE passes one of the
+  two gate voltages to VTUNE. The unit conductance then falls by about 150 in LFP, because
+  the PMOS slope factor is below the NMOS one, and the servo never changes state with the
+  band (see Corners and overload of the LNA and its bias).
 - The controller is co-simulated in ngspice as a Verilator model built by ngspice's vlnggen.
   The Icarus shim cannot roll back after a rejected analog step. It then prints a time
   reversal error, which voids the run, and it did so in every channel run longer than about
@@ -30,7 +32,8 @@ with estimated wire loads, because no block is drawn yet.
   2 ns edges and the IP's own CMOS buffers.
 - The frame that starts as SETTLE falls gives no code. At its hold edge the LNA is still
   settling from the switches' release, and its code was 6.8 LSB off the fitted sine in the
-  first channel run (tt). The channel run of 23 frames gives 20 codes.
+  first channel run (tt). The channel run converts 22 frames in the LFP band and gives 21
+  codes.
 
 ## Failures and fixes
 
