@@ -12,7 +12,7 @@ xbias_db pbias pbias bias_d VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 
 xbias_ca bias_c pbias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                          $ copy of the pbias diode, 52 nA into the cascode bias
 xbias_cb vcasc pbias bias_c VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ stack copy
 xrep_c vcasc vcasc rep_m VSS sky130_fd_pr__nfet_01v8 w=6.8 l=0.5 ad=1.972 as=1.972 pd=14.18 ps=14.18                   $ cascode replica in weak inversion
-xrep_n rep_m rep_m VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                          $ short diode, keeps the folding nodes about 0.4 V up
+xrep_n rep_m rep_m VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58                           $ short diode, keeps the folding nodes about 0.4 V up; the output inverter's nfet is its copy
 xbias_qa pbias2 IBIAS bias_q1 VSS sky130_fd_pr__nfet_01v8 w=3.0 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58                   $ four in series make one 3/80 um copy, 64 nA into pbias2
 xbias_qb bias_q1 IBIAS bias_q2 VSS sky130_fd_pr__nfet_01v8 w=3.0 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58                  $ stack copy
 xbias_qc bias_q2 IBIAS bias_q3 VSS sky130_fd_pr__nfet_01v8 w=3.0 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58                  $ stack copy
@@ -57,10 +57,12 @@ xcp_p mirror pbias2 drive_p VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=
 xcp_n second pbias2 drive_n VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58                  $ matched to xcp_p
 xmirror_d mirror mirror VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ strong inversion for matching
 xmirror_o second mirror VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58                        $ matched to xmirror_d
-xclamp VDD vcasc second VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                   $ holds second near a cascode Vgs below vcasc, so it recovers fast
-* While tracking, both inputs sit above the input range and the pair is nearly off. A
-* small current into second then sets the output low, where a balanced second stage left
-* the LFP bench's operating-point search without a solution at 0 C and 1.62 V.
+xclamp VDD vcasc second VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                     $ holds second about 0.15 V below the inverter's threshold, so it recovers fast
+* While tracking, the held inputs sit above the input range at tt and the hot corners and
+* the pair is nearly off. A small current into second then holds the output low. Without
+* it the idle second stage leaves the output to its mismatch, and a few samples in 30 sat
+* between the rails for all of tracking. A balanced second stage also left the LFP bench's
+* operating-point search without a solution at 0 C and 1.62 V.
 xlift_a lift_1 pbias2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58                     $ four in series make one 0.5/80 um copy of pbias2, about 25 nA into second
 xlift_b lift_2 pbias2 lift_1 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58                  $ stack copy
 xlift_c lift_3 pbias2 lift_2 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58                  $ stack copy
@@ -70,5 +72,14 @@ xlift_d second pbias2 lift_3 VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=
 xout_sa out_sa pbias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                           $ two in series, limit the pull-up to 52 nA
 xout_sb out_s pbias out_sa VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58                         $ stack copy
 xout_p OUT second out_s VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42                  $ minimum, small load on second
-xout_n OUT second VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58                           $ wider than the pfet for a low threshold
+xout_n OUT second VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.3 ad=0.58 as=0.58 pd=4.58 ps=4.58                            $ copy of xrep_n at the same current, so its threshold follows the clamp on second
+
+* FIRST-STAGE SWING LIMIT
+* At 1.62 V and 0 C with a slow pfet the loads saturate below the sink current. The side
+* whose input is well above the other then fell to about 0.15 V and came back with a 1 V
+* step some 30 mV before the crossing, which tripped the second stage early. These two
+* diodes hold that side within a threshold of the other and carry no current at balance.
+* They are listed last so that every other device keeps its mismatch draw.
+xlimit_p load_p load_n load_n VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58                   $ conducts from load_n when load_p is a threshold below it
+xlimit_n load_n load_p load_p VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58                   $ matched to xlimit_p
 .ends

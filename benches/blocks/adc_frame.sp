@@ -68,22 +68,35 @@ let tclk = 156.25n
 meas tran vsupply avg v(vdd) from=0 to=50u
 
 * TRIP COUNTS
-* A count is the fractional clock after the ramp start at which COMP falls.
+* A count is the fractional clock after the ramp start at which COMP first falls.
 meas tran high_neg find v(comp_neg) at=9.99u
-meas tran t_neg when v(comp_neg)=vsupply/2 fall=last
+meas tran t_neg when v(comp_neg)=vsupply/2 fall=1 from=10u
 let count_neg = (t_neg - 64*tclk)/tclk
 echo "count_neg = $&count_neg"
 meas tran min_neg min v(holdp_neg) from=10u to=50u
 meas tran high_mid find v(comp_mid) at=9.99u
-meas tran t_mid when v(comp_mid)=vsupply/2 fall=last
+meas tran t_mid when v(comp_mid)=vsupply/2 fall=1 from=10u
 let count_mid = (t_mid - 64*tclk)/tclk
 echo "count_mid = $&count_mid"
 meas tran min_mid min v(holdp_mid) from=10u to=50u
 meas tran high_pos find v(comp_pos) at=9.99u
-meas tran t_pos when v(comp_pos)=vsupply/2 fall=last
+meas tran t_pos when v(comp_pos)=vsupply/2 fall=1 from=10u
 let count_pos = (t_pos - 64*tclk)/tclk
 echo "count_pos = $&count_pos"
 meas tran min_pos min v(holdp_pos) from=10u to=50u
+
+* FALLS DURING THE RAMP
+* Each channel must fall exactly once, so three in all.
+let samples = length(time)
+let in_ramp = time[1,samples-1] gt 10u
+let comp_falls = 0
+foreach side neg mid pos
+  let high = v(comp_$side) gt vsupply/2
+  let falling = ((high[0,samples-2] - high[1,samples-1]) gt 0) * in_ramp
+  let comp_falls = comp_falls + mean(falling) * length(falling)
+end
+echo "comp_falls = $&comp_falls"
+
 let ks_mv = 1000*0.4/(count_pos - count_neg)
 let gain_error_pct = 100*(ks_mv/3.85 - 1)
 let mid_error_lsb = count_mid - 128
