@@ -189,3 +189,105 @@ figure is on the schematic.
 
 The pseudo-resistor's 0.46 at ss_cold is past the 2x target, at −0.25 V in the AP band.
 The full-swing rows still hold there (ap_swing_gain 0.03 dB, ap_swing_distortion 0.76%).
+
+## Offset at the skewed corners
+
+Every figure here is from the schematic. Before any change, offset at sf_cold gave a mean
+of −2.82 LSB and a sigma of 3.55 LSB over 30 samples, with sample 6 at −12.06 LSB, sample
+26 at −11.28 LSB and eleven more between −3.7 and −7.5 LSB. Sample 16 printed code 129
+against a trip offset of −7.48 LSB and failed the bench's code check. This is case L1 of the design review's
+section on the first working channel.
+
+- The path from the LNA to the comparator was clean. Over the same 30 samples (offset with
+  more nodes saved, sf_cold) the held difference after the hold edge of the converted frame
+  had a mean of −0.07 mV and a sigma of 0.38 mV, at most 1 mV or 0.25 LSB, and it equalled
+  the LNA's output difference at the edge within 0.04 mV. The held common mode at the
+  crossing was 0.25 to 0.41 V, inside the comparator's range.
+- The cause was an early fall of COMP. In sample 16 COMP dipped below VDD/2 for about 20 ns
+  at ramp count 120.5 in every frame, with HOLDP still 27 mV above HOLDN, and the real trip
+  followed at count 129.2. The dip fell between two clock edges, so the synchroniser missed
+  it while the bench's first-fall measure caught it. Where the dip spanned an edge the code
+  itself came out low. With nominal devices at sf_cold the channel stopped its ramp at
+  code 120 (−7.15 LSB), and the comparator alone fell 18 mV before the crossing.
+- At 1.62 V and 0 C with a slow pfet, each first-stage load of the comparator (two 1/10 um
+  pfets in triode) saturates near 550 nA, below the 710 nA of its sink. While HOLDP is well
+  above HOLDN the pair gives fold_p nothing, so load_p fell to 0.15 V and the second stage's
+  tail node to 0.22 V. When the difference came within about 30 mV, load_p came back by 1 V
+  in one clock, the tail node rose by 0.5 V and carried the second-stage output past the
+  inverter's threshold. At tt load_p stays above 1.5 V. ss_cold was close, at 0.17 V.
+- The block benches could not see it. adc_cmp started its run-in 20 mV above the crossing,
+  where the first stage has already recovered, and adc_frame took the last fall of COMP.
+  adc_cmp now starts 150 mV above the crossing and prints out_falls, and adc_frame takes
+  the first fall in the ramp and prints comp_falls (three expected). On the old comparator
+  the new adc_cmp gives two falls and a delay of −4.31 clocks at sf_cold.
+- Two diode-connected nfets of 1/0.5 um across the load nodes now hold the saturated side
+  within a threshold of the other (load_p at 0.77 V at sf_cold). At balance they have no
+  voltage across them and carry nothing, so they add no offset. In a run-in of the
+  comparator alone from 150 mV at a common mode of 0.34 V (30 samples), early falls went
+  from 16 samples at sf_cold and one at ss_cold to none. The diodes are listed last in the
+  subcircuit so that every other device keeps its mismatch draw, which keeps each sample
+  comparable with its earlier runs.
+- With the diodes alone sample 18 read −14.18 LSB and offset_sigma at sf_cold was 2.76 LSB.
+  Its COMP rested at 0.53 VDD through the ramp and crossed VDD/2 46 mV early, and it had
+  rested at 0.68 VDD before the change as well. The second-stage output rests on its clamp
+  at vcasc less one Vgs, and the inverter switches at the Vgs of its nfet at the 52 nA
+  pull-up, so the margin between the two was a difference of weak-inversion Vgs values of
+  minimum devices. In the comparator's DC transfer (30 samples) it was 101 mV on average
+  and 28 mV at worst at sf_cold, and 44 mV at worst at ff_hot. The clamp is now 0.42/2 um,
+  and the inverter's nfet and the reference diode xrep_n are both 2/0.3 um, one a copy of
+  the other at the same current. That adds about 50 mV to the average margin, the worst of
+  30 samples is now 103 mV at sf_cold and 135 mV at ff_hot, and no sample of the run-in
+  rests below 0.99 VDD at any of the five corners.
+- Two other fixes were tried and dropped. pfet diodes from VDD to each load node gave the
+  same trip figures, but they leak at balance at the hot corners, where the loads drop
+  only 0.14 V. Cutting the second-stage tail from 280 to 200 nA, below each pfet source,
+  kept the tail node up, but on top of the diodes it raised the comparator's trip sigma at
+  sf_cold from 1.6 mV to between 2.1 and 2.8 mV and moved its mean trip at ff_hot by 3 mV.
+- The 25 nA lift into the second stage stays. While tracking, the held inputs sit above the
+  comparator's range at tt and the hot corners. With the lift COMP was low in all 30
+  samples at tt, ff_hot and fs_hot (operating point with both inputs at VDD/2). Without it
+  7 or 8 samples at each of these corners were high and 1 or 2 sat between the rails, for
+  the whole of tracking, which starts at clock 0 of the next frame. At 1.62 V and 0 C the
+  inputs at VDD/2 are still inside the range, so COMP follows the sign of the held
+  difference plus the comparator's offset, with or without the lift. The count is safe in
+  either case, because a fall after the edge that starts clock 0 reaches the counter two
+  edges later, when counting has already stopped. The lift buys a defined level at the
+  synchroniser's input, and its shift of the trip cancels part of the delay.
+- In LFP mode at sf_cold the replica loop spread widely over the same 30 samples. VTUNE
+  was 0.49 to 0.92 V in 28 samples, 1.13 V in sample 29 and 1.58 V in sample 7, within
+  42 mV of the supply. The OTA inputs sat up to 26.5 mV from VCM (sample 18), and VCM was
+  11 to 29 mV below VDD/2. None of it reached the held difference above.
+
+The offset rows now hold at all five corners (offset, 30 samples each).
+
+| Corner | offset_mean | offset_sigma | Range of the samples | CPU time per sample |
+|---|---|---|---|---|
+| tt | 0.00 LSB | 0.83 LSB | −1.46 to 1.67 LSB | 19.0 s |
+| ss_cold | 0.61 LSB | 0.79 LSB | −0.96 to 2.49 LSB | 20.8 s |
+| ff_hot | −0.45 LSB | 0.91 LSB | −2.31 to 1.26 LSB | 30.4 s |
+| sf_cold | 0.57 LSB | 0.79 LSB | −1.01 to 2.46 LSB | 17.8 s |
+| fs_hot | −0.72 LSB | 1.25 LSB | −3.52 to 2.51 LSB | 18.5 s |
+
+CPU time is the user time of `signoff sim` over the 30 runs, one thread each, divided by
+30. The 30 samples at ff_hot took 15.2 CPU minutes, and sample 19 alone took 329 s against
+18 to 35 s for the others, with time steps down to 10 ps through the ramp. All five
+corners took 53 CPU minutes.
+
+The block benches on the new comparator, one run each, nominal devices:
+
+| Bench | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| adc_cmp, delay from a 150 mV run-in | 0.57 clocks | 1.21 clocks | 0.25 clocks | 1.19 clocks | 0.31 clocks |
+| adc_cmp, output falls | 1 | 1 | 1 | 1 | 1 |
+| adc_cmp, supply | 2.87 uA | 2.85 uA | 2.83 uA | 2.80 uA | 2.85 uA |
+| adc_frame, mid-scale error | 0.04 LSB | 0.64 LSB | −0.45 LSB | 0.57 LSB | −0.75 LSB |
+| adc_frame, COMP falls in the ramp | 3 | 3 | 3 | 3 | 3 |
+| adc_ramp, mid-scale error | −0.05 LSB | −0.06 LSB | 0.23 LSB | −0.05 LSB | 0.80 LSB |
+| adc_th, droop of the held positive side in 40 us | −0.49 mV | −0.46 mV | −0.51 mV | −0.56 mV | −0.37 mV |
+| cosim_smoke, code | 173 | 173 | 173 | 173 | 173 |
+
+The delay from the longer run-in includes the first stage's recovery, and the old
+comparator gave 0.36 clocks at tt and 1.39 at ss_cold on the same bench. The comparator's
+trip sigma in the run-in of the comparator alone is 1.85 mV at tt, 1.59 mV at ss_cold,
+2.06 mV at ff_hot, 1.58 mV at sf_cold and 2.09 mV at fs_hot (30 samples each), close to
+the figures recorded above and still over the 1.5 mV budget at tt.
