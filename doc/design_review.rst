@@ -3,7 +3,10 @@ Design review
 
 The channel plan was reviewed before design work, from the requirements and the plan
 alone, by working concrete cases through reading and arithmetic. A second review of the
-plan added cases S1 to S5 after the first circuits existed. Every fix keeps the specification's rows as they are. Where a finding changed
+plan added cases S1 to S5 after the first circuits existed. A review of the first working
+channel at all five corners and at the crossings added L1 to L9, and a review of the revised
+plan against its budgets added B1 to B3. B2 and B3 concern the drawn LNA core and are listed
+with it. Every fix keeps the specification's rows as they are. Where a finding changed
 the plan, the circuit follows the fix, and the run named last covers it.
 
 .. list-table::
@@ -125,3 +128,86 @@ the plan, the circuit follows the fix, and the run named last covers it.
      - VTUNE is driven by the replica loop at 16 nA, the replica current does not change
        with the band, and settle_us includes VTUNE.
      - startup (settle_us, mode_change_to_ap, mode_change_to_lfp).
+   * - L1
+     - Offset at sf_cold over 30 samples: sigma 3.65 LSB against 2, worst −13.9 LSB, and a
+       sample whose code and trip time disagree by six counts.
+     - blocker
+     - The path to the comparator was clean (held difference within 1 mV of the LNA output).
+       The comparator's first-stage loads saturate below the sink current at 1.62 V, 0 C
+       and slow pfet, and the far load node recovers by 1 V about 30 mV before the
+       crossing, so COMP fell early. Two nfet diodes across the load nodes limit that
+       swing, and the second stage's rest level is held 100 mV or more from the output
+       inverter's threshold by matching the inverter nfet to the reference diode.
+     - offset at every corner (30 samples); adc_cmp from a 150 mV run-in prints out_falls;
+       adc_frame prints comp_falls.
+   * - L2
+     - The bias settles slowly at the skewed corners: settle_us 134 us at fs_hot, band changes
+       136 to 148 us at sf_cold and fs_hot.
+     - major
+     - The replica loop is rebuilt as a diode replica of the unit PMOS, a servo that holds the
+       follower replica's source at its gate voltage, and a divider of unit sinks for
+       the LFP band, with MODE selecting VTUNE. Each unit midpoint has a capacitor, so a
+       change of band no longer pumps it above VDD. A band change is now judged on VTUNE
+       and on the unit gates at the OTA inputs.
+     - startup at every corner (startup, mode_change_to_ap, mode_change_to_lfp); bias_servo.
+   * - L3
+     - Pseudo-resistor linearity at sf_cold: 1.016 dB of gain change and 4.05% THD at full
+       swing.
+     - major
+     - The unit PMOS is 1/0.35 um, which needs 0.61 V of source-gate voltage for 100 pA at sf
+       and 0 C where the 0.42/8 um device needed 0.77 V, and each unit sink has four
+       times its follower's W/L, so the gates can follow the full swing at every corner.
+     - swing at every corner (ap_swing_gain, ap_swing_distortion); pseudores_swing at every
+       corner.
+   * - L4
+     - The lfp bench at sf, 0 C, 1.62 V lands with the OTA inputs 755 mV below VCM and stops.
+     - major
+     - The LNA with SETTLE low has no second equilibrium: from that state the inputs climb at
+       about 7 mV/s and the LNA recovers. The bench's state came from gmin stepping,
+       which drags the picoampere feedback nodes to ground. The LNA benches now start
+       the search from the state that SETTLE leaves (every node of the feedback network
+       at VDD/2) and fail when the gain is under 30 dB. The comparator's 25 nA lift
+       stays, because it gives COMP a defined level while the held inputs are above its
+       range, and because lfp fails at 0 C and 1.62 V without it.
+     - lfp at every corner and supply and temperature end; the overload runs in the design
+       notes.
+   * - L5
+     - VTUNE at 1.14 to 1.26 V in AP mode at sf_cold, with the replica loop at its rail.
+     - minor
+     - Fixed with L3: the unit and replica gates rest at 0.19 V at sf_cold, VTUNE is 0.58 V and
+       the servo error is under 1 mV.
+     - ap and startup at sf_cold, printing VTUNE and the replica gate.
+   * - L6
+     - The full scale follows the MIM corner, so ±5 mV clips near ±4.4 mV at the high-
+       capacitance corners.
+     - major
+     - A static 3-bit FS_TRIM scales the ramp current, and with it every unit sink, from 14/16
+       to 21/16, code 2 nominal. A trim search picks the code and prints full_scale_mv.
+       Every locked row stays at code 2.
+     - trim at every corner (full_scale); tests of the search.
+   * - L7
+     - The mismatch rows ran at the typical corner only.
+     - major
+     - cmrr, offset_mean and offset_sigma run 30 samples at each of the five corners.
+     - cmrr and offset in CI.
+   * - L8
+     - The LFP corner spreads with the skew (0.27 to 7.2 Hz), and the input node sits 110 mV
+       below VCM at sf and 70 C.
+     - minor
+     - None needed for the limit. After the rework of L3 the spread is 0.91 to 6.33 Hz and the
+       input node sits 52 mV below VCM there.
+     - lfp at sf_cold and fs_hot.
+   * - L9
+     - The loop bench breaks loops inside lna_loops, which an extraction of lna does not
+       contain.
+     - major
+     - A closed-loop step on the extracted core, in normal operation and with SETTLE high,
+       comes with the drawn core. The core is not drawn yet, so this is open.
+     - Not run yet; listed on the pending list with the drawn core.
+   * - B1
+     - A trim search to 0.95 of ideal leaves about 2 codes above mid-scale, which the 10 LSB of
+       untrimmed offset that the offset rows allow would clip.
+     - major
+     - The search picks the code with the largest code amplitude at most 117/128 = 0.914 of
+       ideal, and full_scale_mv = 5 mV × 117 / (128 × ratio).
+     - trim at every corner, printing the ratio, the code and full_scale_mv.
