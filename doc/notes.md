@@ -517,3 +517,46 @@ comparator gave 0.36 clocks at tt and 1.39 at ss_cold on the same bench. The com
 trip sigma in the run-in of the comparator alone is 1.85 mV at tt, 1.59 mV at ss_cold,
 2.06 mV at ff_hot, 1.58 mV at sf_cold and 2.09 mV at fs_hot (30 samples each), close to
 the figures recorded above and still over the 1.5 mV budget at tt.
+
+## Crossings
+
+`make crossings` ran each block bench and the shortest channel benches once at the four
+crossings that the signed-off corners leave out: ss at 70 C and 1.62 V with low passives
+(ss_hot_low), ff at 0 C and 1.62 V with high passives (ff_cold_low), ss transistors with
+low passives at 0 C and 1.62 V (ss_passives_low), and ff transistors with high passives at
+70 C and 1.98 V (ff_passives_high). The configuration is benches/crossings.toml. It holds
+no rows, so each figure was read against the specification's limit or the block's budget.
+Every figure is from the schematic, nominal devices, one run each, on the circuit after the
+rework of the bias, the pseudo-resistors and the comparator. The whole run took 9.7 CPU
+minutes.
+
+| Bench, figure | ss_hot_low | ff_cold_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|
+| lfp, gain at 1 kHz | 39.81 dB | 39.84 dB | 39.85 dB | 39.87 dB |
+| lfp, high-pass corner | 4.47 Hz | 2.55 Hz | 3.04 Hz | 3.94 Hz |
+| ap, high-pass corner | 357 Hz | 286 Hz | 370 Hz | 296 Hz |
+| ap, low-pass corner | 10.1 kHz | 9.84 kHz | 11.3 kHz | 9.43 kHz |
+| ap, input noise (.noise estimate) | 5.07 uVrms | 4.40 uVrms | 4.49 uVrms | 4.89 uVrms |
+| loop, dm and cm phase margin | 84.4, 79.3 deg | 89.4, 75.2 deg | 79.1, 75.9 deg | 91.2, 68.2 deg |
+| startup, settle_us | 69.2 us | 44.3 us | 55.1 us | 65.4 us |
+| startup, band change to AP and to LFP | 11.1, 6.8 us | 6.6, 0.6 us | 6.7, 0.7 us | 6.4, 5.0 us |
+| swing, gain change and THD | 0.09 dB, 1.73% | 0.01 dB, 0.83% | 0.10 dB, 1.11% | 0.03 dB, 0.72% |
+| channel, code amplitude and residual | 0.889, 0.48 LSB | 1.102, 0.44 LSB | 0.909, 0.37 LSB | 1.056, 0.49 LSB |
+| channel, power in the larger band | 29.7 uW | 30.1 uW | 29.1 uW | 43.2 uW |
+| pseudores_swing, worst large-signal ratio | 0.74 | 0.65 | 0.63 | 0.76 |
+| bias_servo, overshoot and settling | 0%, 14.6 us | 0%, 16.0 us | 0%, 13.2 us | 0%, 16.7 us |
+| ota_open_loop, A0 | 79.3 dB | 81.1 dB | 82.6 dB | 84.6 dB |
+| adc_cmp, delay and output falls | 1.26 clocks, 1 | 0.83 clocks, 1 | 1.21 clocks, 1 | 0.25 clocks, 1 |
+| adc_ramp, mid-scale error | −0.07 LSB | −0.05 LSB | −0.08 LSB | 0.22 LSB |
+| adc_th, droop of the held positive side | −0.59 mV | −0.45 mV | −0.57 mV | −0.40 mV |
+| adc_frame, mid-scale error and COMP falls | 0.79 LSB, 3 | 0.23 LSB, 3 | 0.68 LSB, 3 | −0.64 LSB, 3 |
+| cosim_smoke, code | 173 | 173 | 173 | 173 |
+
+- No block stops working and no row is missed at a crossing, so no crossing is kept as a
+  row. The code amplitude follows the MIM corner as at the signed-off corners, and the trim
+  covers it.
+- adc_th also drives one held node 0.3 V below ground, beyond full scale, and there it
+  droops by 109 mV in a frame at ss_hot_low, through the forward-biased junctions of the
+  hold switch. At the crossings that a trimmed channel reaches in range (about −0.07 V at
+  most, see Full-scale trim and power in both bands) the junctions are biased by a tenth
+  of that, and the droop is far below 1 mV.
