@@ -557,6 +557,7 @@ minutes.
   covers it.
 - adc_th also drives one held node 0.3 V below ground, beyond full scale, and there it
   droops by 109 mV in a frame at ss_hot_low, through the forward-biased junctions of the
-  hold switch. At the crossings that a trimmed channel reaches in range (about −0.07 V at
-  most, see Full-scale trim and power in both bands) the junctions are biased by a tenth
-  of that, and the droop is far below 1 mV.
+  hold switch. A trimmed channel reaches at most about −0.07 V in range (see Full-scale
+  trim and power in both bands), where the junctions carry a small fraction of that
+  current. The droop at −0.07 V was not run, and stays with the comparator's range on the
+  pending list.
