@@ -479,12 +479,16 @@ section on the first working channel.
   either case, because a fall after the edge that starts clock 0 reaches the counter two
   edges later, when counting has already stopped. The lift buys a defined level at the
   synchroniser's input, and its shift of the trip cancels part of the delay.
-- In LFP mode at sf_cold the replica loop spread widely over the same 30 samples. VTUNE
+- In LFP mode at sf_cold the replica loop of the bias before its rework (see Corners and
+  overload of the LNA and its bias) spread widely over the same 30 samples. VTUNE
   was 0.49 to 0.92 V in 28 samples, 1.13 V in sample 29 and 1.58 V in sample 7, within
   42 mV of the supply. The OTA inputs sat up to 26.5 mV from VCM (sample 18), and VCM was
   11 to 29 mV below VDD/2. None of it reached the held difference above.
 
-The offset rows now hold at all five corners (offset, 30 samples each).
+The offset rows now hold at all five corners (offset, 30 samples each). These runs used the
+bias before its rework. After both changes were joined, offset at sf_cold gave a mean of
+0.47 LSB and a sigma of 0.86 LSB (30 samples), and channel at sf_cold a residual of
+0.41 LSB with no early trip.
 
 | Corner | offset_mean | offset_sigma | Range of the samples | CPU time per sample |
 |---|---|---|---|---|
