@@ -18,4 +18,8 @@ abridge_out [d_trk d_rst d_step d_ramp d_settle d_data7 d_data6 d_data5 d_data4 
 + [trk rst step ramp settle data7 data6 data5 data4 data3 data2 data1 data0 valid] to_analog
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p
 .model to_analog dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=2n t_fall=2n
-.model controller d_cosim simulation="$ROOT/build/cosim/controller_cosim.so" delay=500p
+* The co-simulated controller cannot step back when ngspice rejects a time step. With an
+* output delay of 0.5 ns the step cut that brings its outputs in often could not be placed,
+* and at ss_cold with trim code 6 a RAMP edge was lost and a whole frame went unconverted.
+* 5 ns, a slow flip-flop driving a long line, leaves the cut room.
+.model controller d_cosim simulation="$ROOT/build/cosim/controller_cosim.so" delay=5n

@@ -16,6 +16,7 @@ SETTLE_FALL = 51.25e-6  # phase reference of the input sine
 LFP_END = 1.152e-3  # MODE goes to AP in the channel bench
 FIRST_CODED_RAMP = 101.25e-6  # frame 2 starts
 NOMINAL_RANGE = (0.8, 1.2)  # the channel bench's, at code 2
+MAX_RESIDUAL_LSB = 2.0  # the function row's limit; a run past it did not convert cleanly
 SAVED = ["trk", "valid"] + [f"data{bit}" for bit in range(7, -1, -1)] + [
     "ramp", "comp", "xafe.holdp", "xafe.holdn", "xafe.r"]
 ERRORS = re.compile(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
@@ -98,7 +99,7 @@ def fit(code, waves, folder, vdd):
                               stdout=out, stderr=subprocess.PIPE, text=True)
     if done.returncode:
         raise BenchError(f"the sine fit failed at code {code}: {done.stderr.strip()}")
-    return read_ratio(report)
+    return read_ratio(report, MAX_RESIDUAL_LSB)
 
 
 def cpu_seconds():

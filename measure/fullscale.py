@@ -38,17 +38,31 @@ def full_scale_mv(ratio):
     return FULL_SCALE_MV * LIMIT / check_ratio(ratio)
 
 
-def read_ratio(path):
-    """amplitude_ratio from a report of the sine fit."""
+def read_ratio(path, max_residual=None):
+    """amplitude_ratio from a report of the sine fit, refused when its residual_lsb exceeds max_residual."""
     try:
         with open(path) as file:
             text = file.read()
     except OSError as error:
         raise TrimError(f"cannot read {path}: {error.strerror}") from None
-    found = re.findall(r"(?m)^amplitude_ratio\s*=\s*(\S*)\s*$", text)
+    ratio = check_ratio(_one_value(text, "amplitude_ratio", path), f"amplitude_ratio in {path}")
+    if max_residual is not None:
+        residual = _one_value(text, "residual_lsb", path)
+        try:
+            residual = float(residual)
+        except ValueError:
+            raise TrimError(f"residual_lsb in {path} is not a number: {residual!r}") from None
+        if not residual <= max_residual:
+            raise TrimError(f"the codes in {path} leave a residual of {residual:g} LSB against the sine, "
+                            f"more than {max_residual:g} LSB, so the channel did not convert cleanly")
+    return ratio
+
+
+def _one_value(text, name, path):
+    found = re.findall(rf"(?m)^{name}\s*=\s*(\S*)\s*$", text)
     if len(found) != 1:
-        raise TrimError(f"{path} holds {len(found)} lines of amplitude_ratio, not one")
-    return check_ratio(found[0], f"amplitude_ratio in {path}")
+        raise TrimError(f"{path} holds {len(found)} lines of {name}, not one")
+    return found[0]
 
 
 # SEARCH

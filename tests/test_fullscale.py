@@ -141,6 +141,29 @@ def test_garbled_report_fails(tmp_path, text, message):
         read_ratio(path)
 
 
+@pytest.mark.parametrize("residual, accepted", [("0.42", True), ("1.99", True), ("2.01", False), ("30.3", False)])
+def test_residual_bound(tmp_path, residual, accepted):
+    path = tmp_path / "fit.txt"
+    path.write_text(f"amplitude_ratio = 0.85355\nresidual_lsb = {residual}\nvalid_codes = 21\n")
+    if accepted:
+        assert read_ratio(path, 2.0) == 0.85355
+    else:
+        with pytest.raises(TrimError, match="did not convert cleanly"):
+            read_ratio(path, 2.0)
+
+
+@pytest.mark.parametrize("text, message", [
+    ("amplitude_ratio = 0.9\n", "0 lines of residual_lsb"),
+    ("amplitude_ratio = 0.9\nresidual_lsb = x\n", "not a number"),
+    ("amplitude_ratio = 0.9\nresidual_lsb = nan\n", "did not convert cleanly"),
+])
+def test_garbled_residual_fails(tmp_path, text, message):
+    path = tmp_path / "fit.txt"
+    path.write_text(text)
+    with pytest.raises(TrimError, match=message):
+        read_ratio(path, 2.0)
+
+
 def test_missing_report_fails(tmp_path):
     with pytest.raises(TrimError, match="cannot read"):
         read_ratio(tmp_path / "absent.txt")

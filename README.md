@@ -57,12 +57,13 @@ in signoff/pending.
 On a fresh machine with the tools below:
 
 ```
-make typical    # the whole channel at tt: a 1 kHz sine of 4 mV, its 20 codes and its figures
+make typical    # the whole channel at tt: a 1 kHz sine of 4 mV, its 21 codes and its figures
 make test       # the controller's Icarus benches, the measurement tests and a co-simulation smoke test
 ```
 
-`make blocks` runs each block's own bench at the three corners, and `make plots` redraws the
-plots below. CI runs `.ci/run`, which builds from source, runs `make test`, prints
+`make blocks` runs each block's own bench at the five corners, `make crossings` runs the
+block benches and the shortest channel benches once at the four crossings that the corners
+leave out, and `make plots` redraws the plots below. CI runs `.ci/run`, which builds from source, runs `make test`, prints
 signoff/pending and signs off every configuration in signoff/.
 
 The project needs ngspice 45 with XSPICE, Verilator, Icarus Verilog, Yosys, Python 3 with
@@ -82,8 +83,8 @@ The plots come from `make plots`, which runs lfp, ap and channel at tt on the sc
 |---|---|
 | spice/ | One block a file: ota, cmfb, pseudores, lna, bias, track_hold, ramp, comparator, and afe, the analog top |
 | rtl/ | The controller and its co-simulation wrapper |
-| benches/ | ngspice decks of the sign-off rows; benches/blocks holds the block benches |
-| measure/ | The sine fit of the channel bench |
+| benches/ | ngspice decks of the sign-off rows, the trim bench, and the crossings configuration; benches/blocks holds the block benches |
+| measure/ | The sine fit of the channel bench and the full-scale trim search |
 | signoff/ | The sign-off configuration, the locked limits and the pending list |
 | doc/ | Datasheet, design review, design notes and plots |
 | tests/ | Logic benches, measurement tests, planted faults |

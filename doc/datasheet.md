@@ -13,6 +13,7 @@ the controller is `controller` in rtl/controller.sv.
 | INP, INN | input | Electrodes, AC-coupled by the 20 pF input capacitors |
 | IREF | input | 1.00 uA sunk from a reference tied to VDD |
 | MODE | input | 1 for the AP band, 0 for the LFP band |
+| FS_TRIM0 to FS_TRIM2 | input | Static full-scale trim, FS_TRIM0 the LSB, code 2 nominal |
 | SETTLE | input | High: each OTA input is closed onto its output |
 | TRK | input | High: the hold capacitors track the LNA outputs |
 | RST | input | High: the ramp and step nodes are held at VDD |
@@ -50,6 +51,20 @@ and 255 when it never falls. SETTLE is high during reset and for one frame after
 again for one whole frame after any change of MODE. No code is given for a frame in which
 SETTLE was high, nor for the frame that starts as SETTLE falls, because the LNA is still
 settling from the switches' release at that frame's hold edge.
+
+## Full-scale trim
+
+The converter's step follows the MIM capacitance, while its unit current follows IREF, so
+the untrimmed full scale moves with the capacitor corner. FS_TRIM scales the ramp's bias
+current, and with it every unit sink of the ramp and the step, to (14 + code)/16 of
+nominal. Code 2 is nominal. The ratio of step to ramp, and so mid-scale, does not change
+with the code.
+
+The trim is set once per part. The code is the one that brings the code amplitude of a
+1 kHz sine as close to 117/128 of ideal as it can without exceeding it, which leaves room
+inside ±5 mV for the 10 LSB of untrimmed offset that the offset limits allow. The full
+scale at that code is 5 mV × 117 / (128 × ratio). The trim bench finds the code at each
+corner by simulation. Every other figure in this datasheet is taken at code 2.
 
 ## Performance
 

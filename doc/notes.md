@@ -565,3 +565,22 @@ minutes.
   trim and power in both bands), where the junctions carry a small fraction of that
   current. The droop at −0.07 V was not run, and stays with the comparator's range on the
   pending list.
+
+## Co-simulation after the corners were joined
+
+- A lost control edge at ss_cold. The first whole sign-off run after the LNA, bias and
+  converter work were joined gave a trim run at ss_cold and code 6 with a residual of
+  30.3 LSB: in the last LFP frame RAMP never rose, so the frame read code 0, while the
+  other 20 codes sat on the sine. The same deck converted cleanly outside the sign-off
+  tool's HSPICE compatibility mode. The co-simulated controller cannot step back when
+  ngspice rejects a time step, and the log shows "XSPICE time is behind vtime" at the
+  start of that frame: an output announced in a step that was then thrown away is never
+  announced again. With the controller's output delay at 0.5 ns the step cut that brings an
+  output in is only 0.17 ns after it and often cannot be placed. The delay is now 5 ns, and
+  the same run converts (trim, ss_cold: 0.895 at code 6, residual 0.40 LSB). Such warnings
+  still appear, about 20 a run, so a lost edge can only be ruled out by its effect on the
+  codes.
+- The trim search read only the amplitude of each fit, so that run still printed a full
+  scale of 5.35 mV. Each run of the trim bench must now also fit within the function row's
+  2 LSB of residual, or the bench fails. The channel bench's residual is judged by the
+  function row, and the offset bench checks each code against its own trip time.
