@@ -68,36 +68,39 @@ corner by simulation. Every other figure in this datasheet is taken at code 2.
 
 ## Performance
 
-The figures below come from `signoff sim signoff/dawrel.toml BENCH --corner CORNER`, run
-for each bench at each corner on this revision. They are all from the schematic, with
-estimated wire loads; no figure comes from an extracted layout, because no block is drawn
-yet. The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C) and ff_hot (ff, 1.98 V,
-70 C), and the LNA benches also run at both supply ends and at 0 and 70 C within each
-process corner. Power and the code amplitude are judged at tt only, and the two stretch
-goals are missed. Noise is the .noise estimate. The sign-off verdict itself is what
-`signoff run signoff/dawrel.toml` prints in CI, and what is not met or not built is listed
-in the pending list of the sign-off configuration.
+The figures below come from `signoff run signoff/dawrel.toml`, run whole by CI (.ci/run)
+on a clean clone of this revision. They are all from the schematic, with estimated wire
+loads. No figure comes from an extracted layout, because no block is drawn yet. The corners
+are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ff_hot (ff, 1.98 V, 70 C), sf_cold (sf,
+1.62 V, 0 C) and fs_hot (fs, 1.98 V, 70 C), with the passives high at the cold corners and
+low at the hot ones. The LNA rows also run at both supply ends and at 0 and 70 C within
+each corner, and cmrr and offset run 30 fixed-seed mismatch samples at every corner. Power
+and the code amplitude are judged at tt only, and the two stretch goals are missed. Noise
+is the .noise estimate. Every row is taken with the full-scale trim at code 2, except
+full_scale, which the trim bench takes at the code that its search picks. What is not met
+or not built is listed in signoff/pending.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| LFP gain at 1 kHz (lfp_gain), worst of the supply and temperature ends | 39 to 41 dB | 39.77 dB | 39.77 dB | 39.76 dB | lfp |
-| LFP high-pass corner (lfp_highpass), worst end | at most 10 Hz | 3.28 Hz | 2.51 Hz | 4.23 Hz | lfp |
-| LFP high-pass corner, stretch goal (lfp_highpass_stretch) | at most 1 Hz | 3.28 Hz, missed | 2.51 Hz, missed | 4.23 Hz, missed | lfp |
-| AP high-pass corner (ap_highpass), range over the ends | 150 to 600 Hz | 318 to 385 Hz | 287 to 348 Hz | 358 to 432 Hz | ap |
-| AP low-pass corner (ap_lowpass), worst end | at least 5 kHz | 11.9 kHz | 10.5 kHz | 13.5 kHz | ap |
-| AP input noise, 300 Hz to 5 kHz (ap_noise), worst end | at most 6 uVrms | 5.05 uVrms | 4.97 uVrms | 5.12 uVrms | ap |
-| AP input noise, stretch goal (ap_noise_stretch) | at most 4 uVrms | 5.05 uVrms, missed | 4.97 uVrms, missed | 5.12 uVrms, missed | ap |
-| CMRR at 1 kHz, worst of 30 samples (cmrr) | at least 50 dB | 76.9 dB | 65.5 dB | 78.0 dB | cmrr |
-| Differential phase margin, worst state (dm_stability) | at least 60 deg | 91.1 deg | 80.2 deg | 91.0 deg | loop |
-| Common-mode phase margin, worst state (cm_stability) | at least 60 deg | 71.0 deg | 77.9 deg | 68.2 deg | loop |
-| Start-up (startup) | at most 100 us | 33.6 us | 67.1 us | 52.2 us | startup |
-| VTUNE after LFP to AP (mode_change_to_ap) | at most 100 us | 19.6 us | 27.4 us | 17.9 us | startup |
-| VTUNE after AP to LFP (mode_change_to_lfp) | at most 100 us | 13.7 us | 10.0 us | 20.7 us | startup |
-| AP gain change at full scale (ap_swing_gain) | at most 1 dB | 0.26 dB | 0.03 dB | 0.24 dB | swing |
-| AP distortion at full scale (ap_swing_distortion) | at most 4% | 0.97% | 0.76% | 0.71% | swing |
-| Offset, mean of 30 samples (offset_mean) | −4 to 4 LSB | −0.27 LSB | 0.05 LSB | −1.03 LSB | offset |
-| Offset, sigma of 30 samples (offset_sigma) | at most 2 LSB | 1.03 LSB | 1.68 LSB | 1.07 LSB | offset |
-| Power (power) | at most 45 uW at tt | 35.0 uW | 28.6 uW, not judged | 43.0 uW, not judged | channel |
-| Code amplitude over ideal (function_typical) | 0.9 to 1.1 at tt | 1.000 | 1.136, not judged | 0.885, not judged | channel |
-| Residual of the sine fit (function) | at most 2 LSB | 0.44 LSB | 0.59 LSB | 0.31 LSB | channel |
+| Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Bench |
+|---|---|---|---|---|---|---|---|
+| LFP gain at 1 kHz (lfp_gain), range over the ends | 39 to 41 dB | 39.80 to 39.89 dB | 39.81 to 39.90 dB | 39.80 to 39.88 dB | 39.81 to 39.89 dB | 39.81 to 39.89 dB | lfp |
+| LFP high-pass corner (lfp_highpass), range over the ends | at most 10 Hz | 2.78 to 4.44 Hz | 2.32 to 3.87 Hz | 3.33 to 5.15 Hz | 0.91 to 2.66 Hz | 5.33 to 6.33 Hz | lfp |
+| LFP high-pass corner, stretch goal (lfp_highpass_stretch) | at most 1 Hz | 4.44 Hz, missed | 3.87 Hz, missed | 5.15 Hz, missed | 2.66 Hz, missed | 6.33 Hz, missed | lfp |
+| AP high-pass corner (ap_highpass), range over the ends | 150 to 600 Hz | 313 to 350 Hz | 273 to 306 Hz | 364 to 403 Hz | 263 to 292 Hz | 379 to 424 Hz | ap |
+| AP low-pass corner (ap_lowpass), worst end | at least 5 kHz | 9.4 kHz | 8.5 kHz | 10.3 kHz | 8.4 kHz | 10.4 kHz | ap |
+| AP input noise, 300 Hz to 5 kHz, .noise estimate (ap_noise), worst end | at most 6 uVrms | 5.00 uVrms | 4.92 uVrms | 5.07 uVrms | 4.89 uVrms | 5.11 uVrms | ap |
+| AP input noise, stretch goal (ap_noise_stretch) | at most 4 uVrms | 5.00 uVrms, missed | 4.92 uVrms, missed | 5.07 uVrms, missed | 4.89 uVrms, missed | 5.11 uVrms, missed | ap |
+| CMRR at 1 kHz, worst of 30 samples (cmrr) | at least 50 dB | 63.3 dB | 62.3 dB | 62.6 dB | 68.7 dB | 61.9 dB | cmrr |
+| Differential phase margin, worst state (dm_stability) | at least 60 deg | 91.2 deg | 80.2 deg | 91.1 deg | 91.2 deg | 91.1 deg | loop |
+| Common-mode phase margin, worst state (cm_stability) | at least 60 deg | 71.0 deg | 77.9 deg | 68.2 deg | 74.2 deg | 65.6 deg | loop |
+| Start-up (startup) | at most 100 us | 33.6 us | 66.4 us | 52.2 us | 52.6 us | 73.9 us | startup |
+| Band change, LFP to AP (mode_change_to_ap) | at most 100 us | 6.3 us | 6.9 us | 6.2 us | 7.5 us | 10.4 us | startup |
+| Band change, AP to LFP (mode_change_to_lfp) | at most 100 us | 1.4 us | 0.7 us | 5.0 us | 0.1 us | 58.0 us | startup |
+| AP gain change at full scale (ap_swing_gain) | at most 1 dB | 0.06 dB | 0.01 dB | 0.11 dB | 0.04 dB | 0.12 dB | swing |
+| AP distortion at full scale (ap_swing_distortion) | at most 4% | 0.95% | 0.83% | 0.97% | 0.73% | 1.02% | swing |
+| Offset, mean of 30 samples (offset_mean) | −4 to 4 LSB | −0.10 LSB | 0.54 LSB | −0.62 LSB | 0.50 LSB | −0.93 LSB | offset |
+| Offset, sigma of 30 samples (offset_sigma) | at most 2 LSB | 0.79 LSB | 0.85 LSB | 0.79 LSB | 0.86 LSB | 1.07 LSB | offset |
+| Power, larger of the two bands (power) | at most 45 uW at tt | 35.3 uW | 29.1 uW, not judged | 43.2 uW, not judged | 32.1 uW, not judged | 44.1 uW, not judged | channel |
+| Code amplitude over ideal, code 2 (function_typical) | 0.9 to 1.1 at tt | 0.983 | 1.117, not judged | 0.865, not judged | 1.110, not judged | 0.871, not judged | channel |
+| Residual of the sine fit (function) | at most 2 LSB | 0.40 LSB | 0.43 LSB | 0.23 LSB | 0.41 LSB | 0.33 LSB | channel |
+| Full scale at the trim code (full_scale) | at least 5.0 mV | 5.22 mV, code 4 | 5.11 mV, code 6 | 5.29 mV, code 2 | 5.12 mV, code 6 | 5.25 mV, code 2 | trim |
 

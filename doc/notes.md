@@ -584,3 +584,17 @@ minutes.
   scale of 5.35 mV. Each run of the trim bench must now also fit within the function row's
   2 LSB of residual, or the bench fails. The channel bench's residual is judged by the
   function row, and the offset bench checks each code against its own trip time.
+
+## Peaking at the band edges
+
+- Since the rework of the pseudo-resistor units the response peaks near each high-pass
+  corner: 40.53 to 40.71 dB against 39.84 to 39.89 dB at 1 kHz in LFP (lfp, tt, 27 C), and
+  40.63 to 40.71 dB in AP (ap, tt, 27 C), where the units before the rework peaked by
+  about 0.02 dB. The midpoint capacitors to VSS turn each stack into an RC ladder whose
+  phase lag adds to the 90 degrees of C2 near the corner. A probe with smaller midpoint
+  capacitors on a private copy gave a peak of 0.2 dB at 1/1 um and 0.06 dB at 0.5/0.5 um
+  (lfp and ap, tt, 27 C), but let the midpoints jump at a change to LFP by 120 mV and
+  380 mV at sf_cold (startup probe), where 2/2 um holds them within 35 mV. We keep 2/2 um.
+  The peak stays inside the specification's ±1 dB around 40 dB, no row bounds the
+  flatness of the band, and the AP noise is referred to the peak gain. A midpoint hold that
+  does not load the ladder is open work.
