@@ -596,5 +596,7 @@ minutes.
   (lfp and ap, tt, 27 C), but let the midpoints jump at a change to LFP by 120 mV and
   380 mV at sf_cold (startup probe), where 2/2 um holds them within 35 mV. We keep 2/2 um.
   The peak stays inside the specification's ±1 dB around 40 dB, no row bounds the
-  flatness of the band, and the AP noise is referred to the peak gain. A midpoint hold that
-  does not load the ladder is open work.
+  flatness of the band. The ap bench refers its noise to the peak gain, which gives about
+  8% less than referring it to 39.9 dB would, so the worst 5.11 uVrms (ap, fs_hot) would
+  read about 5.5 uVrms that way, still under 6. A midpoint hold that does not load the
+  ladder is open work.
