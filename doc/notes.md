@@ -600,3 +600,23 @@ minutes.
   8% less than referring it to 39.9 dB would, so the worst 5.11 uVrms (ap, fs_hot) would
   read about 5.5 uVrms that way, still under 6. A midpoint hold that does not load the
   ladder is open work.
+
+## CPU time at five corners
+
+User time on one thread per run, from `signoff sim` at each bench's slowest corner, on the
+circuits of this revision or the one just before the last fix of their block.
+
+| Bench | Slowest corner | CPU time |
+|---|---|---|
+| lfp, four supply and temperature ends | varies | 6 to 11 s |
+| ap, four ends | varies | 6 to 9 s |
+| loop | varies | 4 to 6 s |
+| swing | varies | 9 to 17 s |
+| startup | fs_hot | 29 s |
+| cmrr, 30 samples | sf_cold | 136 s |
+| channel | sf_cold | 80 s |
+| trim, two or three channel runs | ss_cold | 130 to 190 s |
+| offset, 30 samples | ff_hot | 15.2 min, one sample 329 s |
+
+The whole of .ci/run on a clean clone took 10.7 minutes on 8 cores, with 70 CPU minutes,
+of which the sign-off's rows took 618 s.
