@@ -133,12 +133,15 @@ def test_read_ratio(tmp_path):
     ("amplitude_ratio = -0.91\n", "positive"),
     ("amplitude_ratio = 0\n", "positive"),
     ("amplitude_ratio = nan\n", "positive"),
+    ("amplitude_ratio = 0.9\n", "0 lines of residual_lsb"),
+    ("amplitude_ratio = 0.9\nresidual_lsb = x\n", "not a number"),
+    ("amplitude_ratio = 0.9\nresidual_lsb = nan\n", "did not convert cleanly"),
 ])
 def test_garbled_report_fails(tmp_path, text, message):
     path = tmp_path / "fit.txt"
     path.write_text(text)
     with pytest.raises(TrimError, match=message):
-        read_ratio(path)
+        read_ratio(path, 2.0)
 
 
 @pytest.mark.parametrize("residual, accepted", [("0.42", True), ("1.99", True), ("2.01", False), ("30.3", False)])
@@ -150,18 +153,6 @@ def test_residual_bound(tmp_path, residual, accepted):
     else:
         with pytest.raises(TrimError, match="did not convert cleanly"):
             read_ratio(path, 2.0)
-
-
-@pytest.mark.parametrize("text, message", [
-    ("amplitude_ratio = 0.9\n", "0 lines of residual_lsb"),
-    ("amplitude_ratio = 0.9\nresidual_lsb = x\n", "not a number"),
-    ("amplitude_ratio = 0.9\nresidual_lsb = nan\n", "did not convert cleanly"),
-])
-def test_garbled_residual_fails(tmp_path, text, message):
-    path = tmp_path / "fit.txt"
-    path.write_text(text)
-    with pytest.raises(TrimError, match=message):
-        read_ratio(path, 2.0)
 
 
 def test_missing_report_fails(tmp_path):
