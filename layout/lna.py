@@ -125,7 +125,7 @@ BAR = 0.4
 
 class Mos:
     def __init__(self, c, x, y, w, l, fingers, kind, gates="top", strip_low=None, strip_high=None,
-                 gate_ends=("left", "right")):
+                 gate_ends=("left", "right"), dummies=()):
         self.c, self.x, self.y, self.w, self.l = c, x, y, w, l
         self.fingers = fingers
         self.pitch = l + SD
@@ -168,15 +168,29 @@ class Mos:
                 c.box(POLY, gx, y - 0.13, gx + l, y + w + BAR_GAP + BAR)
             else:
                 c.box(POLY, gx, y - BAR_GAP - BAR, gx + l, y + w + 0.13)
-        for side in set(gates):
-            index = [i for i, s in enumerate(gates) if s == side]
+
+        # Dummy gates get a pad of their own under the finger instead of a bar.
+        self.dummy_pins = []
+        for i in dummies:
+            gx = x + END + i * self.pitch + l / 2
+            by = y - BAR_GAP - BAR
+            c.box(POLY, gx - max(l, 0.5) / 2, by, gx + max(l, 0.5) / 2, by + BAR)
+            cy = by + BAR / 2
+            c.box(LICON, gx - 0.085, cy - 0.085, gx + 0.085, cy + 0.085)
+            c.box(NPC, gx - 0.185, cy - 0.185, gx + 0.185, cy + 0.185)
+            c.box(LI, gx - 0.165, cy - 0.085, gx + 0.165, cy + 0.085)
+            mcon(c, gx, cy)
+            self.dummy_pins.append((gx, cy))
+        for side in set(s for i, s in enumerate(gates) if i not in dummies):
+            index = [i for i, s in enumerate(gates) if s == side and i not in dummies]
+            ends_here = gate_ends[side] if isinstance(gate_ends, dict) else gate_ends
             left = x + END + index[0] * self.pitch
             right = x + END + index[-1] * self.pitch + l
             by = y + w + BAR_GAP if side == "top" else y - BAR_GAP - BAR
             ends = []
-            if "left" in gate_ends:
+            if "left" in ends_here:
                 ends.append(left - 0.8)
-            if "right" in gate_ends:
+            if "right" in ends_here:
                 ends.append(right + 0.8)
             c.box(POLY, min([left] + ends) - 0.25, by, max([right] + ends) + 0.25, by + BAR)
             pins = []
@@ -247,3 +261,204 @@ def mim(c, x, y, size=UNIT):
             vy = y + size / 2 - span / 2 + j * 0.8
             c.box(VIA3, vx - 0.1, vy - 0.1, vx + 0.1, vy + 0.1)
     c.box(MET4, x + 0.2, y + 0.2, x + size - 0.2, y + size - 0.2)
+
+
+# TRACKS
+# Every net of a routing channel has a met2 track at a height chosen by hand. A pin drops
+# straight onto its net's track on met1 and lands with a via; a riser joins two tracks of
+# one net on met3. Nothing here searches for a path.
+
+TRACK = 0.3
+
+
+def drop(c, x, y, track_y):
+    wire(c, MET1, [(x, y), (x, track_y)], 0.29)
+    via1(c, x, track_y)
+
+
+def tracks(c, pins, heights, reach=()):
+    """pins: (net, x, y) points on met1; heights: net -> track y; reach: (net, x) extra track ends."""
+    spans = {}
+    for i, (net, x, y) in enumerate(pins):
+        for other, ox, oy in pins[i + 1:]:
+            low, high = sorted((y, heights[net]))
+            olow, ohigh = sorted((oy, heights[other]))
+            if other != net and abs(ox - x) < 0.45 and low < ohigh + 0.2 and olow < high + 0.2:
+                raise ValueError(f"{net} at x={x:.3f} and {other} at x={ox:.3f} cross in a channel")
+        drop(c, x, y, heights[net])
+        spans.setdefault(net, []).append(x)
+    for net, x in reach:
+        spans.setdefault(net, []).append(x)
+    for net, xs in spans.items():
+        if len(xs) > 1:
+            wire(c, MET2, [(min(xs), heights[net]), (max(xs), heights[net])], TRACK)
+
+
+def riser(c, x, y0, y1, width=0.4):
+    """Joins two met2 tracks at x on met3."""
+    via2(c, x, y0)
+    via2(c, x, y1)
+    wire(c, MET3, [(x, y0), (x, y1)], width)
+
+
+def tap_li(c, x0, y0, x1, y1, kind):
+    """A tap strip with contacts and li1 only, so met1 can cross it."""
+    c.box(TAP, x0, y0, x1, y1)
+    implant = PSDM if kind == "p" else NSDM
+    c.box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    horizontal = (x1 - x0) >= (y1 - y0)
+    length = (x1 - x0) if horizontal else (y1 - y0)
+    count = max(1, int((length - 0.24 - 0.17) / 0.34) + 1)
+    span = (count - 1) * 0.34
+    cx, cy = (x0 + x1) / 2, (y0 + y1) / 2
+    for k in range(count):
+        offset = -span / 2 + k * 0.34
+        px, py = (cx + offset, cy) if horizontal else (cx, cy + offset)
+        c.box(LICON, px - 0.085, py - 0.085, px + 0.085, py + 0.085)
+    if horizontal:
+        c.box(LI, cx - span / 2 - 0.165, cy - 0.085, cx + span / 2 + 0.165, cy + 0.085)
+    else:
+        c.box(LI, cx - 0.085, cy - span / 2 - 0.165, cx + 0.085, cy + span / 2 + 0.165)
+
+
+class Row:
+    """Devices of one row placed left to right; each strip and gate pad is a pin of a net."""
+
+    def __init__(self, c, x, y, kind, gap=1.6):
+        self.c, self.cursor, self.y, self.kind, self.gap = c, x, y, kind, gap
+        self.up, self.down = [], []
+        self.left = x
+
+    def add(self, w, l, strips, gate, gate_side="bottom", directions=None, gates=None, dummies=(),
+            gate_ends=("left",), shift=0.0):
+        """strips: net of each strip; directions: 'up' or 'down' for each; gate: net of the bar."""
+        x = self.cursor + 0.8 + shift
+        fingers = len(strips) - 1
+        m = Mos(self.c, x, self.y, w, l, fingers, self.kind, gates=gates or gate_side,
+                gate_ends=gate_ends, dummies=dummies)
+        top, bottom = self.y + w, self.y
+        for net, sx, direction in zip(strips, m.strips, directions or ["down"] * len(strips)):
+            (self.up if direction == "up" else self.down).append((net, sx, top if direction == "up" else bottom))
+        for side, pins in m.gate_pins.items():
+            name = gate[side] if isinstance(gate, dict) else gate
+            for px, py in pins:
+                (self.up if side == "top" else self.down).append((name, px, py))
+        self.cursor = x + m.width + 0.8 + self.gap
+        m.pins = (x, self.y)
+        return m
+
+
+# OTA CORE
+# Three rows, the input pair nearest the capacitor array: the PMOS folding row in the
+# VDD n-well at the bottom, the NMOS sinks, cascodes and bias above it, then the pair.
+# Channel A between the PMOS and NMOS rows holds the folding nets, channel B under the
+# pair holds TAIL and the drains of the pair.
+
+def draw_ota(layout):
+    c = Canvas(layout, "lna_ota")
+    pins = {}
+
+    # PMOS ROW
+    # The folding sources xsp (A) and xsn (B) interleave as AABBBBAA, so that both sit on
+    # one centroid, with the PB diode xpb and the NC feeder xpn at the ends of the same
+    # diffusion, since every finger there has its gate on PB.
+    prow = Row(c, 0, 0, "p")
+    xcn = prow.add(2, 1, ["OUTN", "FN"], {"top": "PC"}, "top", ["up", "up"])
+    xpc = prow.add(0.42, 8, ["PC", "VDD"], {"top": "PC"}, "top", ["up", "down"])
+    fold = prow.add(2, 16, ["PB", "VDD", "FP", "VDD", "FN", "VDD", "FN", "VDD", "FP", "VDD", "NC"], "PB", "bottom",
+                    ["up", "down", "up", "down", "up", "down", "up", "down", "up", "down", "up"])
+    xcp = prow.add(2, 1, ["FP", "OUTP"], {"top": "PC"}, "top", ["up", "up"])
+    width = prow.cursor
+    prow.down = [p for p in prow.down if p[0] != "PB"]
+
+    # The PB bar joins its diode strip beside it instead of a track.
+    px, py = fold.gate_pins["bottom"][0]
+    wire(c, MET1, [(px, py), (fold.strips[0], py), (fold.strips[0], 2.0)], 0.29)
+
+    # VDD rail and n-well
+    rail = -1.8
+    tap(c, 0.3, rail - 0.225, width - 0.3, rail + 0.225, "n")
+    for net, x, y in list(prow.down):
+        if net == "VDD":
+            wire(c, MET1, [(x, y), (x, rail)], 0.29)
+    prow.down = [p for p in prow.down if p[0] != "VDD"]
+    c.box(NWELL, 0, rail - 0.225 - 0.18, width, 2.0 + 0.18)
+    pins["VDD"] = (width / 2, rail)
+
+    # CHANNEL A
+    a0 = 3.6
+    order_a = ["FP", "FN", "PB", "NC", "PC", "OUTP", "OUTN", "SP", "SN", "CMC", "IBIAS"]
+    height_a = {net: a0 + 0.6 * i for i, net in enumerate(order_a)}
+
+    # NMOS ROW
+    # The output sinks xop (A) and xon (B) as ABBA. The tail's six units share one diffusion
+    # with the IBIAS diode xb0, so all seven fingers mirror the same reference.
+    yn = a0 + 0.6 * len(order_a) + 1.2
+    nrow = Row(c, 2.0, yn, "n")
+    xkn = nrow.add(2, 1, ["SN", "OUTN"], "NC", "bottom", ["down", "down"])
+    sink = nrow.add(2, 16, ["SP", "VSS", "SN", "VSS", "SP"], "CMC", "bottom", ["down", "up", "down", "up", "down"])
+    xkp = nrow.add(2, 1, ["OUTP", "SP"], "NC", "bottom", ["down", "down"])
+    xnn = nrow.add(0.42, 8, ["NC", "VSS"], "NC", "bottom", ["down", "up"])
+    bias = nrow.add(2, 4, ["PC", "VSS", "PB"], "IBIAS", "bottom", ["down", "up", "down"])
+    tail = nrow.add(2, 4, ["IBIAS", "VSS", "TAIL", "VSS", "TAIL", "VSS", "TAIL", "VSS"], "IBIAS", "bottom",
+                    ["down", "up", "up", "up", "up", "up", "up", "up"])
+    width = max(width, nrow.cursor)
+
+    # substrate rail over the NMOS row, li1 only so that TAIL crosses it on met1
+    vss_rail = yn + 2 + 0.9
+    tap_li(c, 0.3, vss_rail - 0.225, width - 0.3, vss_rail + 0.225, "p")
+    for net, x, y in list(nrow.up):
+        if net == "VSS":
+            wire(c, MET1, [(x, y), (x, vss_rail)], 0.29)
+            mcon(c, x, vss_rail)
+    nrow.up = [p for p in nrow.up if p[0] != "VSS"]
+
+    tracks(c, prow.up + nrow.down, height_a, reach=[("CMC", 0.3), ("IBIAS", 0.3)])
+
+    # CHANNEL B AND INPUT PAIR
+    # xip (A) and xin (B) in ABBA, each unit two fingers around its drain, with a dummy
+    # finger at each end, off, on TAIL. Gate A is joined above and leaves at the left for
+    # GP; gate B is joined below and leaves at the right for GN.
+    b0 = vss_rail + 0.9
+    order_b = ["TAIL", "FN", "FP", "VSS"]
+    height_b = {net: b0 + 0.6 * i for i, net in enumerate(order_b)}
+    yp = b0 + 0.6 * len(order_b) + 2.2
+    pair_width = 0.9 + 10 * 6 + 9 * SD
+    xp = (width - pair_width) / 2
+    gates = ["bottom", "top", "top", "bottom", "bottom", "bottom", "bottom", "top", "top", "bottom"]
+    pair = Mos(c, xp, yp, 20, 6, 10, "n", gates=gates, dummies=(0, 9),
+               gate_ends={"top": ("left",), "bottom": ("right",)})
+    nets = ["TAIL", "TAIL", "FN", "TAIL", "FP", "TAIL", "FP", "TAIL", "FN", "TAIL", "TAIL"]
+    pair_pins = [(net, x, yp) for net, x in zip(nets, pair.strips)]
+    pair_pins += [("VSS", x, y) for x, y in pair.dummy_pins]
+    tracks(c, nrow.up + pair_pins, height_b, reach=[("VSS", 0.3), ("VSS", width - 0.3)])
+    for x in (0.8, width - 0.8):
+        mcon(c, x, vss_rail)
+        wire(c, MET1, [(x, vss_rail), (x, height_b["VSS"])], 0.29)
+        via1(c, x, height_b["VSS"])
+    pins["GP"] = pair.gate_pins["top"][0]
+    pins["GN"] = pair.gate_pins["bottom"][0]
+
+    # substrate ring around the pair, on li1, tied to VSS at both lower corners
+    r0, r1 = xp - 1.2, xp + pair_width + 1.2
+    s0, s1 = yp - 1.4, yp + 20 + 1.4
+    for x0, y0, x1, y1 in [(r0 - 0.45, s0 - 0.45, r1 + 0.45, s0), (r0 - 0.45, s1, r1 + 0.45, s1 + 0.45),
+                           (r0 - 0.45, s0, r0, s1), (r1, s0, r1 + 0.45, s1)]:
+        tap_li(c, x0, y0, x1, y1, "p")
+    for x in (r0 - 0.225, r1 + 0.225):
+        mcon(c, x, s0 - 0.225)
+        wire(c, MET1, [(x, s0 - 0.225), (x, height_b["VSS"])], 0.29)
+        via1(c, x, height_b["VSS"])
+
+    # FOLDING NODES DOWN TO CHANNEL A
+    for net, x in [("FN", width - 3.0), ("FP", width - 4.0)]:
+        riser(c, x, height_a[net], height_b[net])
+        wire(c, MET2, [(x, height_a[net]), (max(p[1] for p in prow.up if p[0] == net), height_a[net])], TRACK)
+        wire(c, MET2, [(x, height_b[net]), (max(p[1] for p in pair_pins if p[0] == net), height_b[net])], TRACK)
+
+    pins.update({"VSS": (0.3, height_b["VSS"]), "OUTP": (width, height_a["OUTP"]), "OUTN": (0, height_a["OUTN"]),
+                 "CMC": (0.3, height_a["CMC"]), "IBIAS": (0.3, height_a["IBIAS"])})
+    wire(c, MET2, [(0, height_a["OUTN"]), (min(p[1] for p in prow.up + nrow.down if p[0] == "OUTN"), height_a["OUTN"])], TRACK)
+    wire(c, MET2, [(width, height_a["OUTP"]), (max(p[1] for p in prow.up + nrow.down if p[0] == "OUTP"), height_a["OUTP"])], TRACK)
+    c.width, c.height = width, s1 + 0.45
+    return c, pins

@@ -15,6 +15,8 @@ xnn NC NC VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=
 xt TAIL IBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 m=6 ad=0.58 as=0.58 pd=4.58 ps=4.58      $ 6 uA tail
 xip FN INP TAIL VSS sky130_fd_pr__nfet_01v8 w=80 l=6 ad=23.2 as=23.2 pd=160.58 ps=160.58       $ 480 um2, because its flicker noise leads the AP noise budget
 xin FP INN TAIL VSS sky130_fd_pr__nfet_01v8 w=80 l=6 ad=23.2 as=23.2 pd=160.58 ps=160.58       $ copy of xip
+xdl TAIL VSS TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58          $ dummy finger at the left end of the pair, off
+xdr TAIL VSS TAIL VSS sky130_fd_pr__nfet_01v8 w=20 l=6 ad=5.8 as=5.8 pd=40.58 ps=40.58          $ dummy finger at the right end
 
 * FOLDING SOURCES
 xsp FP PB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=16 m=4 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ 4 uA, long and large so that their gm and flicker noise stay low
