@@ -462,3 +462,96 @@ def draw_ota(layout):
     wire(c, MET2, [(width, height_a["OUTP"]), (max(p[1] for p in prow.up + nrow.down if p[0] == "OUTP"), height_a["OUTP"])], TRACK)
     c.width, c.height = width, s1 + 0.45
     return c, pins
+
+
+# PSEUDO-RESISTOR UNIT
+# The PMOS pair sits in its own n-well on its midpoint M, the gate follower in its own
+# deep n-well with its p-well tap on its source G, and the sink and midpoint capacitor
+# between them on the substrate. The deep n-well keeps 4.5 um from the pair's n-well.
+# Units stack 11.78 um apart, the deep n-well spacing, and a chain runs from A at the top
+# to B at the bottom. VTUNE, VSS and VDD run through the column on met3.
+
+UNIT_PITCH = 11.78
+RES_VTUNE_X, RES_VSS_X, RES_VDD_X = 3.3, 6.3, 15.0
+RES_A_X, RES_B_X = 1.055, 2.595
+
+
+def draw_pseudores(layout):
+    c = Canvas(layout, "lna_pseudores")
+
+    # PMOS PAIR
+    pair = Mos(c, 0.8, 2.5, 1, 0.35, 2, "p", gates="top", gate_ends=("left",))
+    tap_li(c, 0.8, 1.6, 2.85, 2.05, "n")
+    mcon(c, pair.strips[1], 1.825)
+    c.box(NWELL, 0.5, 1.35, 3.15, 3.68)
+
+    # SINK AND MIDPOINT CAPACITOR
+    sink = Mos(c, 4.0, 0.6, 0.84, 1, 1, "n", gates="bottom", gate_ends=("left",))
+    cap = Mos(c, 4.0, 2.6, 2, 2, 1, "n", gates="top", gate_ends=("left",))
+    tap(c, 4.15, -0.85, 6.9, -0.4, "p")
+    c.box(MET1, 4.15, -0.85, 6.9, -0.4)
+
+    # FOLLOWER IN ITS DEEP N-WELL
+    hole = (8.83, 1.03, 14.33, 4.45)
+    follower = Mos(c, 10.43, 2.43, 0.42, 2, 1, "n", gates="top", gate_ends=("left",))
+    tap(c, 9.43, 2.43, 9.83, 2.85, "p")
+    wire(c, MET1, [(9.63, 2.64), (follower.strips[0], 2.64)], 0.23)
+    c.box(DNWELL, hole[0] - 1.03, hole[1] - 1.03, hole[2] + 1.03, hole[3] + 1.03)
+    for x0, y0, x1, y1 in [(hole[0] - 1.43, hole[1] - 1.43, hole[2] + 1.43, hole[1]),
+                           (hole[0] - 1.43, hole[3], hole[2] + 1.43, hole[3] + 1.43),
+                           (hole[0] - 1.43, hole[1], hole[0], hole[3]),
+                           (hole[2], hole[1], hole[2] + 1.43, hole[3])]:
+        c.box(NWELL, x0, y0, x1, y1)
+    tap(c, hole[0] - 1.0, hole[1] - 1.0, hole[2] + 1.0, hole[1] - 0.6, "n")
+    wire(c, MET1, [(follower.strips[1], 2.64), (follower.strips[1], hole[1] - 0.8)], 0.32)
+
+    # GATE NET G
+    gx, gy = pair.gate_pins["top"][0]
+    wire(c, MET1, [(gx, gy), (gx, 2.1)], 0.32)
+    wire(c, MET1, [(sink.strips[0], 1.44), (sink.strips[0], 2.1)], 0.32)
+    wire(c, MET1, [(follower.strips[0], 2.64), (follower.strips[0], 2.1)], 0.32)
+    for x in (gx, sink.strips[0], follower.strips[0]):
+        via1(c, x, 2.1)
+    wire(c, MET2, [(gx, 2.1), (follower.strips[0], 2.1)], TRACK)
+
+    # MIDPOINT NET M
+    cx, cy = cap.gate_pins["top"][0]
+    fx, fy = follower.gate_pins["top"][0]
+    wire(c, MET1, [(pair.strips[1], 1.825), (pair.strips[1], 4.8)], 0.32)
+    wire(c, MET1, [(cx, cy), (cx, 4.8)], 0.32)
+    wire(c, MET1, [(fx, fy), (fx, 4.8)], 0.32)
+    for x in (pair.strips[1], cx, fx):
+        via1(c, x, 4.8)
+    wire(c, MET2, [(pair.strips[1], 4.8), (fx, 4.8)], TRACK)
+
+    # VSS
+    wire(c, MET1, [(sink.strips[1], 1.44), (sink.strips[1], -0.625)], 0.32)
+    wire(c, MET1, [(cap.strips[1], 2.6), (cap.strips[1], -0.625)], 0.32)
+    wire(c, MET1, [(cap.strips[0], 4.6), (cap.strips[0], 5.75), (cap.strips[1], 5.75), (cap.strips[1], 4.6)], 0.32)
+    stack(c, RES_VSS_X, -0.625, MET3)
+
+    # VTUNE
+    vx, vy = sink.gate_pins["bottom"][0]
+    wire(c, MET1, [(vx, vy), (vx, -0.3), (RES_VTUNE_X, -0.3)], 0.32)
+    stack(c, RES_VTUNE_X, -0.3, MET3)
+
+    # VDD
+    stack(c, RES_VDD_X, hole[1] - 0.8, MET3)
+    return c, pair
+
+
+def draw_chain(layout, unit, count=4):
+    """Units stacked downwards from A at the top; returns the cell and its pin points."""
+    c = Canvas(layout, f"lna_chain")
+    for k in range(count):
+        c.place(unit, 0, -k * UNIT_PITCH)
+    for k in range(count - 1):
+        y = -k * UNIT_PITCH - UNIT_PITCH + 8.5
+        wire(c, MET1, [(RES_B_X, -k * UNIT_PITCH + 2.5), (RES_B_X, y), (RES_A_X, y), (RES_A_X, y + 0.2)], 0.29)
+        wire(c, MET1, [(RES_A_X, -(k + 1) * UNIT_PITCH + 3.5), (RES_A_X, y)], 0.29)
+    bottom = -(count - 1) * UNIT_PITCH - 1.0
+    for x in (RES_VTUNE_X, RES_VSS_X, RES_VDD_X):
+        wire(c, MET3, [(x, bottom), (x, 6.5)], 0.4)
+    pins = {"A": (RES_A_X, 3.5), "B": (RES_B_X, -(count - 1) * UNIT_PITCH + 2.5),
+            "VTUNE": (RES_VTUNE_X, bottom), "VSS": (RES_VSS_X, bottom), "VDD": (RES_VDD_X, bottom)}
+    return c, pins
