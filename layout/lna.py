@@ -247,3 +247,343 @@ def mim(c, x, y, size=UNIT):
             vy = y + size / 2 - span / 2 + j * 0.8
             c.box(VIA3, vx - 0.1, vy - 0.1, vx + 0.1, vy + 0.1)
     c.box(MET4, x + 0.2, y + 0.2, x + size - 0.2, y + size - 0.2)
+
+
+# COMMON-MODE FEEDBACK
+# The cell's top edge faces the OTA. VDD runs along the top and VSS along the bottom, and
+# every signal pin ends on met3 at the top edge. Strips of one net are joined by met2
+# tracks across the device, rows are joined by met3 lanes, each at its own x, and met1 is
+# kept to the devices, the gate lines and the supplies.
+
+LANE = 0.38        # met3 lane, as wide as a via2 landing
+TRACK = 0.28       # met2 track, as tall as a via2 landing
+LINE = 0.29        # met1 gate line, as tall as a gate pad
+
+
+def isolated_well(c, x0, y0, x1, y1):
+    """A p-well hole in a deep n-well, ringed by n-well with an n-tap along its top side.
+
+    Returns the height of the tap's met1, which is for VDD.
+    """
+    c.box(DNWELL, x0 - 1.03, y0 - 1.03, x1 + 1.03, y1 + 1.03)
+    c.box(NWELL, x0 - 1.43, y0 - 1.43, x1 + 1.43, y0)
+    c.box(NWELL, x0 - 1.43, y1, x1 + 1.43, y1 + 1.43)
+    c.box(NWELL, x0 - 1.43, y0, x0, y1)
+    c.box(NWELL, x1, y0, x1 + 1.43, y1)
+    tap(c, x0 - 1.0, y1 + 0.6, x1 + 1.0, y1 + 1.0, "n")
+    return y1 + 0.8
+
+
+def draw_cmfb(layout):
+    """Draws subckt cmfb as cell lna_cmfb; returns it and each port's (layer, x, y) to connect to."""
+    c = Canvas(layout, "lna_cmfb")
+
+    # HEIGHTS
+    tail = 11.2                 # lowest tail row
+    sense = 20.3                # sense units
+    guard = 25.4                # substrate tap row under the PMOS band
+    band = 27.7                 # PMOS diffusions
+    top = band + 8.0
+    right = 93.2
+
+    # met3 lanes that do not start over a strip or a pad
+    lanes = {"SPA": 4.9, "SPB": 5.9, "OUTP": 12.0, "Y": 25.0, "VDD": 27.5, "Z": 30.0, "BN": 31.4,
+             "SN2": 32.2, "SNA": 33.0, "OUTN": 34.0, "VCM": 36.0, "SNB": 38.5, "CMC": 45.5, "SW": 55.8}
+
+    def lane(x, y0, y1):
+        wire(c, MET3, [(x, y0), (x, y1)], LANE)
+
+    def track(y, x0, x1):
+        wire(c, MET2, [(x0, y), (x1, y)], TRACK)
+
+    def line(points, width=0.23):
+        wire(c, MET1, points, width)
+
+    def rise(x, y):
+        stack(c, x, y, MET3)
+
+    # SUPPLY RAILS
+    # The VSS rail, the two side spines and the guard row close a ring, so every
+    # substrate tap row reaches VSS on met1.
+    c.box(MET1, 0, 0, right, 0.8)
+    tap(c, 1.0, 0.2, right - 1.0, 0.6, "p")
+    c.box(MET1, 0, 0, 0.6, band + 2.15)
+    c.box(MET1, right - 0.6, 0, right, guard + 0.2)
+    c.box(MET1, 0, guard - 0.2, right, guard + 0.2)
+    tap(c, 1.0, guard - 0.2, right - 1.0, guard + 0.2, "p")
+    c.box(MET1, 0, band + 7.1, right, top)
+
+    # DEGENERATION CHAINS
+    # The two deep n-wells sit along the bottom edge, more than 4.5 um from every other
+    # n-well. Each chain is folded into two rows of two units, so both wells fit side by
+    # side under the tails, 6.4 um apart. Both rows end on SP2 (SN2) at the right, where
+    # the p-well tap joins them.
+    chains = {}
+    for name, x in (("p", 6.0), ("n", 34.4)):
+        low = Mos(c, x, 4.5, 0.5, 8, 2, "n", gates="top", gate_ends=("left",))      # SxA Sx1 Sx2
+        high = Mos(c, x, 6.4, 0.5, 8, 2, "n", gates="top", gate_ends=("left",))     # SxB Sx3 Sx2
+        tap(c, x, 3.53, x + low.width, 3.93, "p")
+        line([(low.strips[2], 3.73), (high.strips[2], 6.9)], 0.29)
+        line([low.gate_pins["top"][0], high.gate_pins["top"][0]])
+        ring = isolated_well(c, x - 1.6, 2.93, x + low.width + 1.0, 8.55)
+        chains[name] = (low, high)
+
+    # TAILS
+    # Each tail is split into two halves of w=1, crossed over two rows: rows N, P, P, N from
+    # the bottom with the halves of a pair swapped between its rows, so all four tails share
+    # one centroid. The left net of a row takes the lower track and the right net the upper.
+    tap(c, 1.0, 10.4, 45.0, 10.8, "p")
+    c.box(MET1, 0, 10.485, 45.0, 10.715)
+    rows = [("SNA", "SNB"), ("SPA", "SPB"), ("SPB", "SPA"), ("SNB", "SNA")]
+    tails = []
+    for k, nets in enumerate(rows):
+        device = Mos(c, 7.0, tail + 2.1 * k, 1, 16, 2, "n", gates="top", gate_ends=("right",))
+        for strip, net, level in zip((device.strips[0], device.strips[2]), nets, (0.22, 0.78)):
+            via1(c, strip, device.y + level)
+            via2(c, lanes[net], device.y + level)
+            track(device.y + level, strip, lanes[net])
+        tails.append(device)
+    line([(tails[0].strips[1], 10.6), (tails[3].strips[1], tails[3].y + 1)], 0.29)
+
+    # SENSE PAIRS
+    # The two halves of a degenerated pair share no node, so they cannot share a diffusion.
+    # Each half is cut into two units of two fingers, placed ABBA with its partner (xap,
+    # xar, xar, xap, then xan, xas, xas, xan). The gates of xap and xan come out on top
+    # and those of xar and xas, all on VCM, underneath.
+    kinds = ["ap", "ar", "ar", "ap", "an", "as", "as", "an"]
+    units = []
+    for k, kind in enumerate(kinds):
+        gates = "top" if kind in ("ap", "an") else "bottom"
+        units.append(Mos(c, 6.0 + 4.8 * k, sense, 4, 1, 2, "n", gates=gates))
+    drain_y, drain_z, source_a, source_b = sense + 3.2, sense + 2.4, sense + 1.6, sense + 0.8
+    levels = {"ap": (drain_y, source_a), "an": (drain_y, source_a),
+              "ar": (drain_z, source_b), "as": (drain_z, source_b)}
+    for unit, kind in zip(units, kinds):
+        drain, source = levels[kind]
+        via1(c, unit.strips[1], drain)
+        via1(c, unit.strips[0], source)
+        via1(c, unit.strips[2], source)
+    track(drain_y, units[0].strips[1], units[7].strips[1])
+    track(drain_z, units[1].strips[1], units[6].strips[1])
+    track(source_a, lanes["SPA"], units[3].strips[2])
+    track(source_a, units[4].strips[0], units[7].strips[2])
+    track(source_b, lanes["SPB"], units[2].strips[2])
+    track(source_b, units[5].strips[0], lanes["SNB"])
+    line([units[0].gate_pins["top"][1], units[3].gate_pins["top"][0]], LINE)        # OUTP
+    line([units[4].gate_pins["top"][1], units[7].gate_pins["top"][0]], LINE)        # OUTN
+    line([units[1].gate_pins["bottom"][0], units[6].gate_pins["bottom"][1]], LINE)  # VCM
+
+    # FOLLOWERS
+    # Each follower has its own n-well on BP or BN, at the top left, beside the VDD well
+    # that holds xbp and xbn.
+    followers = []
+    for x in (1.6, 5.8):
+        device = Mos(c, x, band, 4, 1, 1, "p", gates="top", gate_ends=("right",))   # Bx VSS
+        tap(c, x, band - 1.05, x + device.width, band - 0.65, "n")
+        c.box(NWELL, x - 0.4, band - 1.4, x + device.width + 0.4, band + 4.4)
+        line([(device.strips[0], band - 0.85), (device.strips[0], band)], 0.29)
+        via1(c, device.strips[1], band + 2.0)
+        followers.append(device)
+    track(band + 2.0, 0.3, followers[1].strips[1])
+    via1(c, 0.3, band + 2.0)
+
+    # VDD WELL
+    # The loads are interdigitated ABBA in one diffusion with their VDD strips shared, and
+    # xpc, which copies xly, sits next to them on the same Y gate line. The integrator's
+    # xwy and xwz share a VDD strip, and so do xbp and xbn, nearest the followers.
+    c.box(NWELL, 9.8, band - 1.4, 69.2, top)
+    tap(c, 10.3, band + 7.35, 68.7, band + 7.75, "n")
+    bias = Mos(c, 10.6, band, 1.5, 2, 2, "p", gates="bottom", gate_ends=("right",))   # BP VDD BN
+    order = ["top", "bottom", "bottom", "top", "top", "bottom", "bottom", "top"]
+    loads = Mos(c, 17.6, band, 6, 2, 8, "p", gates=order)      # Y VDD Z VDD Y VDD Z VDD Y
+    copy = Mos(c, 39.2, band, 6, 2, 4, "p", gates="top")        # CMC VDD CMC VDD CMC
+    integrator = Mos(c, 51.2, band, 3, 8, 2, "p", gates=["top", "bottom"])   # D VDD W
+    for device, strips in ((bias, [1]), (loads, [1, 3, 5, 7]), (copy, [1, 3]), (integrator, [1])):
+        for i in strips:
+            c.box(MET1, device.strips[i] - 0.145, band + device.w, device.strips[i] + 0.145, band + 7.1)
+
+    # Y gate line, tied to the outer Y strips of the loads
+    y_line = band + 6.55
+    pad_left, pad_right = loads.gate_pins["top"]
+    line([(loads.strips[0], band + 6), (loads.strips[0], y_line), pad_left], LINE)
+    line([(loads.strips[8], band + 6), (loads.strips[8], y_line), pad_right], LINE)
+    line([pad_right, copy.gate_pins["top"][0]], LINE)
+    corner = copy.gate_pins["top"][1]
+    turn = integrator.gate_pins["top"][0]
+    line([corner, (50.3, y_line), (50.3, turn[1]), turn], LINE)
+
+    # Z gate line, tied to the Z track at the loads' left pad
+    line([bias.gate_pins["bottom"][0], loads.gate_pins["bottom"][0]], LINE)
+    line([loads.gate_pins["bottom"][1], integrator.gate_pins["bottom"][0]], LINE)
+    zx, zy = loads.gate_pins["bottom"][0]
+    via1(c, zx, zy)
+    wire(c, MET2, [(zx, zy), (zx, band + 1.5)], TRACK)
+
+    # drains in the VDD well
+    for i in (0, 4, 8):
+        via1(c, loads.strips[i], band + 4.5)
+    for i in (2, 6):
+        via1(c, loads.strips[i], band + 1.5)
+    track(band + 4.5, loads.strips[0], loads.strips[8])
+    track(band + 1.5, zx, loads.strips[6])
+    for i in (0, 2, 4):
+        via1(c, copy.strips[i], band + 1.7)
+    track(band + 1.7, copy.strips[0], copy.strips[4])
+
+    # BP and BN
+    via1(c, bias.strips[0], band + 0.4)
+    track(band + 0.4, followers[0].strips[0], bias.strips[0])
+    bn_level = guard + 0.55
+    line([(bias.strips[2], band), (bias.strips[2], bn_level)], 0.29)
+    line([(followers[1].strips[0], band - 0.85), (followers[1].strips[0], bn_level)], 0.29)
+    via1(c, bias.strips[2], bn_level)
+    via1(c, followers[1].strips[0], bn_level)
+    track(bn_level, followers[1].strips[0], lanes["BN"])
+
+    # CMC PATH
+    # The CMC path takes the right side, below xpc and the integrator pair that feed it.
+    # The sink xnc and the switch xws are nearest CMC, the mirror xmd/xmw shares its VSS
+    # strip column with xnc, and the resistor xdw1-6 fills three rows below them, its VDD
+    # gate pads stacked on one met1 column at the left.
+    sink = Mos(c, 56.53, 21.0, 2, 16, 1, "n", gates="bottom", gate_ends=("left",))   # CMC VSS
+    switch = Mos(c, 75.0, 21.0, 2, 4, 2, "n", gates="bottom", gate_ends=("right",))  # CMC SW CMC
+    mirror = Mos(c, 56.5, 17.4, 2, 16, 2, "n", gates="bottom", gate_ends=("left",))  # D VSS W
+    resistor = [Mos(c, 56.5, y, 0.5, 16, 2, "n", gates="bottom", gate_ends=("left",))
+                for y in (15.3, 13.2, 11.1)]      # SW DW1 DW2, DW4 DW3 DW2, DW4 DW5 VSS
+    tap(c, 57.0, 9.4, right - 1.0, 9.8, "p")
+    c.box(MET1, 57.0, 9.485, right, 9.715)
+
+    # VSS
+    line([(mirror.strips[1], mirror.y), (sink.strips[1], guard)], 0.29)
+    line([(resistor[2].strips[2], 9.6), (resistor[2].strips[2], resistor[2].y + 0.5)], 0.29)
+
+    # resistor links and gates
+    line([(resistor[0].strips[2], resistor[0].y), (resistor[1].strips[2], resistor[1].y + 0.5)], 0.29)
+    line([(resistor[1].strips[0], resistor[1].y), (resistor[2].strips[0], resistor[2].y + 0.5)], 0.29)
+    line([resistor[0].gate_pins["bottom"][0], resistor[2].gate_pins["bottom"][0]])
+
+    # diodes
+    for device in (sink, mirror):
+        px, py = device.gate_pins["bottom"][0]
+        line([(device.strips[0], device.y), (device.strips[0], py), (px, py)], LINE)
+
+    # CMC
+    for x in (sink.strips[0], switch.strips[0], switch.strips[2]):
+        via1(c, x, 22.3)
+    track(22.3, lanes["CMC"], switch.strips[2])
+
+    # SW
+    via1(c, switch.strips[1], 21.5)
+    track(21.5, lanes["SW"], switch.strips[1])
+    via1(c, resistor[0].strips[0], 15.55)
+    track(15.55, lanes["SW"], resistor[0].strips[0])
+
+    # D and W
+    via1(c, mirror.strips[0], 18.0)
+    via1(c, mirror.strips[2], 18.4)
+    gx, gy = switch.gate_pins["bottom"][0]
+    via1(c, gx, gy)
+    wire(c, MET2, [(gx, gy), (gx, 18.4)], TRACK)
+    track(18.0, integrator.strips[0], mirror.strips[0])
+    track(18.4, integrator.strips[2], mirror.strips[2])
+
+    # INTEGRATOR CAPACITOR
+    # xcw sits over the CMC path in the top right corner, where its VSS bottom plate
+    # shields the devices below. The top plate reaches the W lane on met4.
+    mim(c, 70.0, 11.6, 22.0)
+    c.box(MET3, 91.9, guard - 0.5, 93.0, guard + 0.5)
+    rise(92.6, guard)
+    plate = band + 2.9
+    c.box(MET4, 68.0, plate - 0.3, 70.4, plate + 0.3)
+    via3(c, integrator.strips[2], plate)
+
+    # LANES
+    low_p, high_p = chains["p"]
+    low_n, high_n = chains["n"]
+    for net, row, y, level in (("SPA", low_p, 4.75, source_a), ("SPB", high_p, 6.65, source_b),
+                               ("SNA", low_n, 4.75, source_a), ("SNB", high_n, 6.65, source_b)):
+        via1(c, row.strips[0], y)
+        via2(c, lanes[net], y)
+        track(y, lanes[net], row.strips[0])
+        via2(c, lanes[net], level)
+        lane(lanes[net], y, level)
+
+    # BP
+    rise(followers[0].strips[0], band + 3.0)
+    via2(c, followers[0].strips[0], band + 0.4)
+    via2(c, followers[0].strips[0], 7.45)
+    via1(c, *high_p.gate_pins["top"][0])
+    track(7.45, followers[0].strips[0], high_p.gate_pins["top"][0][0])
+    lane(followers[0].strips[0], 7.45, band + 3.0)
+
+    # SP2
+    sx, sy = followers[0].gate_pins["top"][0]
+    rise(sx, sy)
+    via2(c, sx, 6.0)
+    via1(c, low_p.strips[2], 6.0)
+    track(6.0, sx, low_p.strips[2])
+    lane(sx, 6.0, sy)
+
+    # BN
+    x = lanes["BN"]
+    via2(c, x, bn_level)
+    via2(c, x, 7.45)
+    via1(c, *high_n.gate_pins["top"][0])
+    track(7.45, x, high_n.gate_pins["top"][0][0])
+    lane(x, 7.45, bn_level)
+
+    # SN2
+    sx, sy = followers[1].gate_pins["top"][0]
+    sn2_level = bn_level + 0.5
+    rise(sx, sy)
+    via2(c, sx, sn2_level)
+    lane(sx, sn2_level, sy)
+    x = lanes["SN2"]
+    track(sn2_level, sx, x)
+    via2(c, x, sn2_level)
+    via2(c, x, 6.0)
+    via1(c, low_n.strips[2], 6.0)
+    track(6.0, x, low_n.strips[2])
+    lane(x, 6.0, sn2_level)
+
+    # Y and Z
+    for net, high, low in (("Y", band + 4.5, drain_y), ("Z", band + 1.5, drain_z)):
+        via2(c, lanes[net], high)
+        via2(c, lanes[net], low)
+        lane(lanes[net], low, high)
+
+    # D, W and SW
+    rise(integrator.strips[0], band + 1.5)
+    via2(c, integrator.strips[0], 18.0)
+    lane(integrator.strips[0], 18.0, band + 1.5)
+    rise(integrator.strips[2], band + 1.5)
+    via2(c, integrator.strips[2], 18.4)
+    lane(integrator.strips[2], 18.4, plate)
+    via2(c, lanes["SW"], 21.5)
+    via2(c, lanes["SW"], 15.55)
+    lane(lanes["SW"], 15.55, 21.5)
+
+    # VDD to the deep n-well rings and the resistor gates
+    gx, gy = resistor[0].gate_pins["bottom"][0]
+    line([(3.4, ring), (gx, ring), (gx, gy)])
+    rise(lanes["VDD"], ring)
+    rise(lanes["VDD"], band + 7.55)
+    lane(lanes["VDD"], ring, band + 7.55)
+
+    # PINS
+    pin = snap(top - 0.19)
+    pins = {"VDD": (MET1, 2.0, snap(band + 7.55)), "VSS": (MET1, 2.0, 0.4)}
+    for name, y in (("OUTP", sense + 4.55), ("OUTN", sense + 4.55), ("VCM", sense - 0.55)):
+        rise(lanes[name], y)
+        lane(lanes[name], y, pin)
+        pins[name] = (MET3, lanes[name], pin)
+    for device in tails:
+        rise(*device.gate_pins["top"][0])
+    ix, iy = tails[0].gate_pins["top"][0]
+    lane(ix, iy, pin)
+    pins["IBIAS"] = (MET3, snap(ix), pin)
+    via2(c, lanes["CMC"], band + 1.7)
+    via2(c, lanes["CMC"], 22.3)
+    lane(lanes["CMC"], 22.3, pin)
+    pins["CMC"] = (MET3, lanes["CMC"], pin)
+    return c, pins

@@ -620,3 +620,31 @@ circuits of this revision or the one just before the last fix of their block.
 
 The whole of .ci/run on a clean clone took 10.7 minutes on 8 cores, with 70 CPU minutes,
 of which the sign-off's rows took 618 s.
+
+## Layout of the CMFB
+
+The CMFB (subckt cmfb) is drawn as the cell lna_cmfb by draw_cmfb in layout/lna.py. It is
+93.2 um wide and 35.7 um tall, and its top edge faces the OTA. The sense core takes the left
+part, with the deep n-wells of the two degeneration chains along the bottom edge, and the
+CMC path takes the right part under the 22 x 22 um MIM. Every device of the subckt is drawn
+and no dummy is added.
+
+| Port | Layer | Where, from the cell's origin (um) |
+|---|---|---|
+| VDD | met1 | rail along the top edge, y = 34.8 to 35.7 |
+| VSS | met1 | rail along the bottom edge, y = 0 to 0.8 |
+| OUTP | met3 | lane ending at the top edge, x = 12.0 |
+| OUTN | met3 | lane ending at the top edge, x = 34.0 |
+| VCM | met3 | lane ending at the top edge, x = 36.0 |
+| IBIAS | met3 | lane ending at the top edge, x = 40.7 |
+| CMC | met3 | lane ending at the top edge, x = 45.5 |
+
+The lanes are 0.38 um wide. DRC (the kit's KLayout deck and Magic's full rules) and LVS
+were run with `signoff run --only drc,lvs` on a test cell that holds lna_cmfb alone with its
+ports labelled, against spice/cmfb.spice. Both pass, with 36 devices and 7 ports matched,
+and the LVS run gives an area of 3327 um². Capacitance extraction and benches on the
+extracted netlist were not run, and the block is not yet placed in the cell lna.
+
+- Poly spacing (poly.2) between the stacked tail rows at a pitch of 2.0 um. A row's top gate
+  bar ends 0.75 um above its diffusion and the next row's gates start 0.13 um below theirs,
+  so rows of w = 1 um need at least 2.09 um. The tail rows are 2.1 um apart.
