@@ -100,6 +100,7 @@ def stack(c, x, y, top):
     via1(c, x, y)
     if top in (MET3, MET4):
         via2(c, x, y)
+        c.box(MET3, x - 0.25, y - 0.25, x + 0.25, y + 0.25)
     if top == MET4:
         via3(c, x, y)
 
@@ -474,6 +475,7 @@ def draw_ota(layout):
 UNIT_PITCH = 11.78
 RES_VTUNE_X, RES_VSS_X, RES_VDD_X = 3.3, 6.3, 15.0
 RES_A_X, RES_B_X = 1.055, 2.595
+CHAIN_STEP = 19.4                     # keeps the next pair's n-well 4.5 um from the deep n-well
 
 
 def draw_pseudores(layout):
@@ -540,20 +542,33 @@ def draw_pseudores(layout):
     return c, pair
 
 
-def draw_chain(layout, unit, count=4):
-    """Units stacked downwards from A at the top; returns the cell and its pin points."""
-    c = Canvas(layout, f"lna_chain")
-    for k in range(count):
-        c.place(unit, 0, -k * UNIT_PITCH)
-    for k in range(count - 1):
-        y = -k * UNIT_PITCH - UNIT_PITCH + 8.5
-        wire(c, MET1, [(RES_B_X, -k * UNIT_PITCH + 2.5), (RES_B_X, y), (RES_A_X, y), (RES_A_X, y + 0.2)], 0.29)
-        wire(c, MET1, [(RES_A_X, -(k + 1) * UNIT_PITCH + 3.5), (RES_A_X, y)], 0.29)
-    bottom = -(count - 1) * UNIT_PITCH - 1.0
-    for x in (RES_VTUNE_X, RES_VSS_X, RES_VDD_X):
-        wire(c, MET3, [(x, bottom), (x, 6.5)], 0.4)
-    pins = {"A": (RES_A_X, 3.5), "B": (RES_B_X, -(count - 1) * UNIT_PITCH + 2.5),
-            "VTUNE": (RES_VTUNE_X, bottom), "VSS": (RES_VSS_X, bottom), "VDD": (RES_VDD_X, bottom)}
+def draw_chain(layout, unit):
+    """Four units in two columns, 1 and 2 on top, 3 and 4 below; A of unit 1 at the top left,
+    B of unit 4 at the bottom right."""
+    c = Canvas(layout, "lna_chain")
+    step = CHAIN_STEP
+    for row in range(2):
+        for column in range(2):
+            c.place(unit, column * step, -row * UNIT_PITCH)
+
+    # B1 to A2 and B3 to A4 under the units, B2 to A3 between the rows
+    for y0 in (0.0, -UNIT_PITCH):
+        wire(c, MET1, [(RES_B_X, y0 + 2.5), (RES_B_X, y0 - 1.5), (step + RES_A_X, y0 - 1.5),
+                       (step + RES_A_X, y0 + 2.5)], 0.29)
+    y = -UNIT_PITCH + 8.5
+    wire(c, MET1, [(step + RES_B_X, 2.5), (step + RES_B_X, y), (RES_A_X, y), (RES_A_X, -UNIT_PITCH + 3.5)], 0.29)
+
+    bottom = -UNIT_PITCH - 2.2
+    for column in range(2):
+        for x in (RES_VTUNE_X, RES_VSS_X, RES_VDD_X):
+            wire(c, MET3, [(column * step + x, bottom), (column * step + x, 6.0)], 0.4)
+    wire(c, MET1, [(step + RES_B_X, -UNIT_PITCH + 2.5), (step + RES_B_X, bottom)], 0.29)
+    wire(c, MET1, [(RES_A_X, 3.5), (RES_A_X, 6.5)], 0.29)
+    pins = {"A": (RES_A_X, 6.5), "B": (step + RES_B_X, bottom),
+            "VTUNE": [(x + RES_VTUNE_X, bottom) for x in (0, step)],
+            "VSS": [(x + RES_VSS_X, bottom) for x in (0, step)],
+            "VDD": [(x + RES_VDD_X, bottom) for x in (0, step)]}
+    return c, pins
 
 
 # COMMON-MODE FEEDBACK
@@ -894,3 +909,305 @@ def draw_cmfb(layout):
     lane(lanes["CMC"], 22.3, pin)
     pins["CMC"] = (MET3, lanes["CMC"], pin)
     return c, pins
+
+
+# CAPACITOR ARRAY
+# Rows of 200 fF units. C1P and C1N take whole rows in the pattern below, which is
+# mirrored about the array's middle, so both sit on one centroid in y and each spans every
+# column. The top plates of a row form one met4 finger that reaches a spine: GP on the
+# left, GN on the right, so the two input nets interleave as combs on met4 without crossing.
+# The bottom plates join the same way on met3, INP under the GP spine and INN under GN,
+# and leave at the top of the array.
+# C2P and C2N are the outer units of the row nearest the OTA, next to their spines. Their
+# bottom plates are reached from above by met2 that runs beneath C1's bottom plates, from
+# the load capacitors at the far end, so no output passes under or beside an input net.
+# The load capacitors have their top plate on VSS, which shields the output plate.
+# A ring of dummy units, both plates on VSS, closes the array.
+
+PITCH_X, PITCH_Y = 11.6, 11.8         # gaps of 1.6 and 1.8 keep each capm 1.34 um from other metal3
+CHANNEL = 5.0                         # capm to capm across a spine
+C1_ROWS = "NPPNNPPNNPPNNPPNNPPN"
+COLUMNS = 10
+LOAD_ROWS = 5
+
+
+def draw_unit(layout):
+    c = Canvas(layout, "lna_mim")
+    mim(c, 0, 0)
+    c.box(MET3, -0.15, -0.45, 10.15, 10.15)   # a wider bottom edge takes the via2s of C2
+    return c
+
+
+class Array:
+    def __init__(self, top, unit, x0, y0):
+        self.c, self.x0, self.y0 = top, x0, y0
+        self.rows = 2 + len(C1_ROWS) + LOAD_ROWS + 1
+        self.left = x0 - CHANNEL - UNIT                   # dummy column
+        self.right = x0 + (COLUMNS - 1) * PITCH_X + UNIT + CHANNEL
+        self.spine = {"P": (x0 - 3.4, x0 - 1.6),
+                      "N": (self.col(COLUMNS - 1) + UNIT + 1.6, self.col(COLUMNS - 1) + UNIT + 3.4)}
+        for r in range(self.rows):
+            for x in [self.left, self.right] + [self.col(i) for i in range(COLUMNS)]:
+                top.place(unit, x, self.row(r))
+
+    def col(self, i):
+        return self.x0 + i * PITCH_X
+
+    def row(self, r):
+        return self.y0 + r * PITCH_Y
+
+    def plates(self, x0, x1, r0, r1, layer=MET3):
+        """One met3 sheet under the units of columns x0..x1 and rows r0..r1 (edges in um)."""
+        if layer == MET3:
+            self.c.box(MET3, x0 - 0.15, self.row(r0) - 0.45, x1 + UNIT + 0.15, self.row(r1) + UNIT + 0.15)
+        else:
+            self.c.box(MET4, x0 + 0.2, self.row(r0) + 0.2, x1 + UNIT - 0.2, self.row(r1) + UNIT - 0.2)
+
+    def short(self, x0, x1, r0, r1):
+        """Dummies: via3s in the gaps join the met4 sheet to the met3 sheet."""
+        if x1 > x0:
+            for x in [x0 + UNIT + 0.8 + k * PITCH_X for k in range(int(round((x1 - x0) / PITCH_X)))]:
+                for r in range(r0, r1 + 1):
+                    for dy in (2.0, 5.0, 8.0):
+                        via3(self.c, x, self.row(r) + dy)
+        for r in range(r0, r1):
+            for x in [x0 + 2.0, x0 + 5.0, x0 + 8.0]:
+                via3(self.c, x, self.row(r) + UNIT + 0.9)
+
+    def draw(self):
+        c, last = self.c, self.rows - 1
+        first_c1, last_c1 = 2, 1 + len(C1_ROWS)
+        right_col = self.col(COLUMNS - 1)
+
+        # DUMMY RING
+        for x in (self.left, self.right):
+            self.plates(x, x, 0, last)
+            self.plates(x, x, 0, last, MET4)
+            self.short(x, x, 0, last)
+        self.plates(self.left, self.right, 0, 0)                    # bottom row, met3 across the spines
+        for x0, x1 in ((self.left, self.left), (self.col(0), right_col), (self.right, self.right)):
+            self.plates(x0, x1, 0, 0, MET4)
+        self.short(self.col(0), right_col, 0, 0)
+        self.plates(self.left, self.right, last, last, MET4)        # top row, met4 across the spines
+        for x0, x1 in ((self.left, self.left), (self.col(0), right_col), (self.right, self.right)):
+            self.plates(x0, x1, last, last)
+        self.short(self.col(0), right_col, last, last)
+
+        # C2 ROW
+        # Dummies between C2P and C2N, their plates joined to the bottom row.
+        self.plates(self.col(1), self.col(COLUMNS - 2), 1, 1)
+        self.plates(self.col(1), self.col(COLUMNS - 2), 1, 1, MET4)
+        self.short(self.col(1), self.col(COLUMNS - 2), 1, 1)
+        c.box(MET3, self.col(1) - 0.15, self.row(0) + UNIT, self.col(COLUMNS - 2) + UNIT + 0.15, self.row(1))
+        for side, x in (("P", self.col(0)), ("N", right_col)):
+            s0, s1 = self.spine[side]
+            y = self.row(1)
+            c.box(MET4, min(s0, x + 0.2), y + 0.2, max(s1, x + UNIT - 0.2), y + UNIT - 0.2)
+
+        # C1 ROWS AND SPINES
+        for k, kind in enumerate(C1_ROWS):
+            r = first_c1 + k
+            s0, s1 = self.spine[kind]
+            x0, x1 = (s0, right_col + UNIT) if kind == "P" else (self.col(0), s1)
+            c.box(MET3, x0 - (0.0 if kind == "P" else 0.15), self.row(r) - 0.45,
+                  x1 + (0.15 if kind == "P" else 0.0), self.row(r) + UNIT + 0.15)
+            c.box(MET4, x0 + (0.0 if kind == "P" else 0.2), self.row(r) + 0.2,
+                  x1 - (0.2 if kind == "P" else 0.0), self.row(r) + UNIT - 0.2)
+        for side in ("P", "N"):
+            s0, s1 = self.spine[side]
+            c.box(MET3, s0, self.row(first_c1) - 0.45, s1, self.row(last) + UNIT + 2.0)
+            c.box(MET4, s0, self.y0 - 3.0, s1, self.row(last_c1) + UNIT - 0.2)
+
+        # LOAD CAPACITORS
+        # CLN under the left half, CLP under the right, one VSS met4 sheet over both that
+        # joins the top dummy row.
+        r0, r1 = last_c1 + 1, last - 1
+        half = COLUMNS // 2
+        self.plates(self.col(0), self.col(half - 1), r0, r1)
+        self.plates(self.col(half), right_col, r0, r1)
+        c.box(MET4, self.col(0) + 0.2, self.row(r0) + 0.2, right_col + UNIT - 0.2, self.row(last) + 0.2)
+        self.load_row = r0
+
+    def bottom_plate_taps(self, x, r):
+        """via2s along the wide bottom edge of a unit's plate, for met2 beneath."""
+        for dx in (-1.0, 0.0, 1.0):
+            via2(self.c, x + dx, self.row(r) - 0.25)
+
+
+# LNA CORE
+# The OTA sits under the array with its input pair nearest it. The P-side feedback network
+# (GP, OUTN) is on the left and the N side (GN, OUTP) mirrors it on the right: each chain of
+# pseudo-resistors and each SETTLE switch fills the space beside the input pair, under its
+# input net's run to the spine. Each output rises outside the array to its load capacitors
+# at the far end and returns beneath C1 to its C2 unit. The CMFB sits under the OTA.
+
+ROUTE_Y = 45.0                        # input nets from the OTA to the spines, on met4
+VTUNE_Y, SETTLE_Y = 17.6, 18.2        # across the OTA between channel B and the pair
+LOWER = {"OUTN": -3.0, "OUTP": -3.6, "IBIAS": -4.2, "CMC": -4.8}
+
+
+def draw_switch(c, x, y, strips, ends):
+    return Mos(c, x, y, 1.5, 0.5, 1, "n", gates="bottom", gate_ends=ends)
+
+
+def draw_lna(layout):
+    top = Canvas(layout, "lna")
+    ota, pins = draw_ota(layout)
+    top.place(ota, 0, 0)
+    width = ota.width
+    vss_track = pins["VSS"][1]
+
+    # PSEUDO-RESISTOR CHAINS
+    unit, _ = draw_pseudores(layout)
+    chain, chain_pins = draw_chain(layout, unit)
+    cy = 33.0
+    sides = {"P": (4.0, False), "N": (width - 4.0, True)}
+
+    def at(side, point):
+        x, y = point
+        ox, mirror = sides[side]
+        return (ox - x if mirror else ox + x, cy + y)
+
+    for side, (ox, mirror) in sides.items():
+        top.place(chain, ox, cy, mirror_x=mirror)
+
+    # SETTLE SWITCHES
+    sw_p = draw_switch(top, 1.0, 40.5, None, ("left",))
+    sw_n = draw_switch(top, width - 2.4, 40.5, None, ("right",))
+
+    # CAPACITOR ARRAY
+    x0 = 38.025
+    mim_unit = draw_unit(layout)
+    array = Array(top, mim_unit, x0, ROUTE_Y + 3.0)
+    array.draw()
+    load_y = array.row(array.load_row) - 0.25
+
+    # INPUT NETS ON MET4
+    # Each drops to its devices through a via stack at the device.
+    for net, side, pad, switch_x, lo, hi in (
+            ("GP", "P", pins["GP"], sw_p.strips[0], None, None),
+            ("GN", "N", pins["GN"], sw_n.strips[1], None, None)):
+        ax, ay = at(side, chain_pins["A"])
+        stack(top, ax, ay, MET4)
+        wire(top, MET4, [(ax, ay), (ax, ROUTE_Y)], 0.6)
+        wire(top, MET1, [(switch_x, 42.0), (switch_x, 44.0)], 0.29)
+        stack(top, switch_x, 44.0, MET4)
+        wire(top, MET4, [(switch_x, 44.0), (switch_x, ROUTE_Y)], 0.6)
+        stack(top, pad[0], pad[1], MET4)
+        wire(top, MET4, [pad, (pad[0], ROUTE_Y)], 0.6)
+        xs = [ax, switch_x, pad[0]]
+        wire(top, MET4, [(min(xs), ROUTE_Y), (max(xs), ROUTE_Y)], 0.6)
+
+    # OUTPUTS
+    risers = {"OUTN": -1.5, "OUTP": width + 1.5}
+    columns = {"OUTN": array.col(0) + 5.0, "OUTP": array.col(COLUMNS - 1) + 5.0}
+    for net, side, switch_x in (("OUTN", "P", sw_p.strips[1]), ("OUTP", "N", sw_n.strips[0])):
+        rx = risers[net]
+        wire(top, MET3, [(rx, LOWER[net]), (rx, load_y)], 0.6)
+        # from the OTA
+        track = pins[net]
+        wire(top, MET2, [(track[0], track[1]), (rx, track[1])], TRACK)
+        via2(top, rx, track[1])
+        # from the chain
+        bx, by = at(side, chain_pins["B"])
+        via1(top, bx, by)
+        wire(top, MET2, [(bx, by), (rx, by)], TRACK)
+        via2(top, rx, by)
+        # from the switch
+        wire(top, MET1, [(switch_x, 40.5), (switch_x, 39.0)], 0.29)
+        via1(top, switch_x, 39.0)
+        wire(top, MET2, [(switch_x, 39.0), (rx, 39.0)], TRACK)
+        via2(top, rx, 39.0)
+        # to the load capacitors and back beneath C1 to C2
+        cx = columns[net]
+        via2(top, rx, load_y)
+        wire(top, MET2, [(rx, load_y), (cx, load_y), (cx, array.row(1) - 0.25)], 0.6)
+        array.bottom_plate_taps(cx, array.load_row)
+        array.bottom_plate_taps(cx, 1)
+
+    # VTUNE, SETTLE AND THE CHAINS' SUPPLIES
+    ends = []
+    for side in ("P", "N"):
+        for key, y in (("VTUNE", VTUNE_Y), ("VSS", vss_track), ("VDD", -1.8)):
+            for point in chain_pins[key]:
+                x, y0 = at(side, point)
+                wire(top, MET3, [(x, y0), (x, y)], 0.4)
+                if key == "VDD":
+                    stack(top, x, y, MET3)
+                else:
+                    via2(top, x, y)
+                if key == "VTUNE":
+                    ends.append(x)
+    wire(top, MET2, [(min(ends), VTUNE_Y), (max(ends), VTUNE_Y)], TRACK)
+    for switch in (sw_p, sw_n):
+        gx, gy = switch.gate_pins["bottom"][0]
+        wire(top, MET1, [(gx, gy), (gx, SETTLE_Y)], 0.32)
+        via1(top, gx, SETTLE_Y)
+    settle = [s.gate_pins["bottom"][0][0] for s in (sw_p, sw_n)]
+    wire(top, MET2, [(settle[0], SETTLE_Y), (settle[1], SETTLE_Y)], TRACK)
+
+    # The dummy ring reaches VSS through the chains' VSS lines.
+    for side in ("P", "N"):
+        for point in chain_pins["VSS"]:
+            x, y0 = at(side, point)
+            if array.left - 0.15 < x < array.left + UNIT or array.right < x < array.right + UNIT:
+                wire(top, MET3, [(x, y0), (x, array.row(0))], 0.4)
+
+    # CMFB
+    cmfb, cmfb_pins = draw_cmfb(layout)
+    box = cmfb.cell.dbbox()
+    ox, oy = 10.0, -9.0 - box.top
+    top.place(cmfb, ox, oy)
+
+    def cmfb_pin(name):
+        layer, x, y = cmfb_pins[name]
+        return layer, ox + x, oy + y
+
+    for net in ("OUTN", "OUTP", "IBIAS", "CMC"):
+        _, x, y = cmfb_pin(net)
+        wire(top, MET3, [(x, y), (x, LOWER[net])], 0.38)
+        via2(top, x, LOWER[net])
+    wire(top, MET2, [(risers["OUTN"], LOWER["OUTN"]), (cmfb_pin("OUTN")[1], LOWER["OUTN"])], TRACK)
+    via2(top, risers["OUTN"], LOWER["OUTN"])
+    wire(top, MET2, [(cmfb_pin("OUTP")[1], LOWER["OUTP"]), (risers["OUTP"], LOWER["OUTP"])], TRACK)
+    via2(top, risers["OUTP"], LOWER["OUTP"])
+    for net, rx in (("CMC", -3.5), ("IBIAS", -4.5)):
+        wire(top, MET2, [(rx, LOWER[net]), (cmfb_pin(net)[1], LOWER[net])], TRACK)
+        riser(top, rx, LOWER[net], pins[net][1])
+        wire(top, MET2, [(rx, pins[net][1]), pins[net]], TRACK)
+    _, vx, vy = cmfb_pin("VCM")
+    wire(top, MET3, [(vx, vy), (vx, -6.2)], 0.38)
+
+    # supplies of the CMFB
+    _, sx, sy = cmfb_pin("VDD")
+    # clear of the folding row's VDD strips, which meet the same rail
+    for x in (24.0, 51.0, 84.0):
+        wire(top, MET1, [(x, sy), (x, -1.8)], 0.6)
+    _, gx, gy = cmfb_pin("VSS")
+    wire(top, MET1, [(1.5, gy), (ox + 2.0, gy)], 0.6)
+    stack(top, 1.5, gy, MET3)
+    wire(top, MET3, [(1.5, gy), (1.5, vss_track)], 0.6)
+    via2(top, 1.5, vss_track)
+
+    # PORTS
+    top.label(MET1, width / 2, -1.8, "VDD")
+    top.label(MET2, 0.6, vss_track, "VSS")
+    top.label(MET3, risers["OUTN"], 0.0, "OUTN")
+    top.label(MET3, risers["OUTP"], 0.0, "OUTP")
+    top.label(MET3, -4.5, 0.0, "IBIAS")
+    top.label(MET3, vx, -6.3, "VCM")
+    top.label(MET2, min(ends), VTUNE_Y, "VTUNE")
+    top.label(MET2, settle[0], SETTLE_Y, "SETTLE")
+    exit_y = array.row(array.rows - 1) + UNIT + 1.5
+    top.label(MET3, sum(array.spine["P"]) / 2, exit_y, "INP")
+    top.label(MET3, sum(array.spine["N"]) / 2, exit_y, "INN")
+    return top
+
+
+if __name__ == "__main__":
+    target = sys.argv[1] if len(sys.argv) > 1 else "build/gds/lna.gds"
+    layout = db.Layout()
+    layout.dbu = 0.001
+    draw_lna(layout)
+    os.makedirs(os.path.dirname(target) or ".", exist_ok=True)
+    layout.write(target)

@@ -35,22 +35,14 @@ xrn3 RN2 RN3 VTUNE VDD VSS pseudores
 xrn4 RN3 OUTP VTUNE VDD VSS pseudores
 
 * LOAD CAPACITORS
-xclp OUTP VSS mim_bank_25                                  $ 5 pF, five hold capacitors, sets the low-pass corner and the common-mode load
-xcln OUTN VSS mim_bank_25                                  $ copy of xclp
+* The top plates are on VSS, so they shield the output plates beneath them.
+xclp VSS OUTP mim_bank_25                                  $ 5 pF, five hold capacitors, sets the low-pass corner and the common-mode load
+xcln VSS OUTN mim_bank_25                                  $ copy of xclp
 
 * SETTLE SWITCHES
 * Each switch closes the OTA input onto the output that feeds it back, so the offset
 * is stored on C1 and the outputs start near VCM when SETTLE falls.
 xsp GP SETTLE OUTN VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ about 8 kOhm at ss_cold, so its pole with C1 sits four times above the follower crossover; about 1 fC on 20 pF
 xsn GN SETTLE OUTP VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.5 ad=0.44 as=0.44 pd=3.58 ps=3.58  $ copy of xsp
-
-* WIRE ESTIMATES
-* Replaced by the extraction once the core is drawn.
-cwgp GP VSS 30f
-cwgn GN VSS 30f
-cwop OUTP VSS 40f
-cwon OUTN VSS 40f
-cwfp GP OUTN 1f                                            $ coupling across C2
-cwfn GN OUTP 1f
 
 .ends
