@@ -8,9 +8,17 @@ BUILD := build
 RTL := rtl/controller.sv
 BENCHES := controller_tb controller_reset_tb controller_reset_tb_gates
 
-.PHONY: all cosim test typical blocks crossings plots reset-bench clean
+.PHONY: all cosim gds test typical blocks crossings plots reset-bench clean
 
-all: cosim $(BENCHES:%=$(BUILD)/%.vvp)
+all: cosim gds $(BENCHES:%=$(BUILD)/%.vvp)
+
+# LAYOUT
+# The LNA core, drawn by its script; the GDS is never committed.
+gds: $(BUILD)/gds/lna.gds
+
+$(BUILD)/gds/lna.gds: layout/lna.py
+	mkdir -p $(BUILD)/gds
+	$(PYTHON) layout/lna.py $@
 
 # CO-SIMULATION
 # ngspice runs the controller as a Verilator model. Its Icarus shim cannot roll back
