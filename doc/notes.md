@@ -620,3 +620,36 @@ circuits of this revision or the one just before the last fix of their block.
 
 The whole of .ci/run on a clean clone took 10.7 minutes on 8 cores, with 70 CPU minutes,
 of which the sign-off's rows took 618 s.
+
+## The core's own bench and its coupling figures
+
+The drawn core is signed off in signoff/lna.toml, whose bench (benches/lna.sp) holds the
+core and the bias block alone, in LFP, with the electrode model on each input and one
+hold capacitor on each output, its bottom plate at VDD as while tracking. The bench's
+post script (measure/coupling.py) sums the extracted netlist's C elements between each
+OTA input and each output and prints them in fF beside gain_1k_db. The C2 units are MIM
+devices in that netlist, so C2 itself never counts. On the schematic the script prints no
+coupling, because the schematic has no drawn wiring.
+
+The core is not drawn in this revision, so only the schematic was run:
+`signoff sim signoff/lna.toml lna --corner tt --schematic`, and the same at sf_cold.
+
+| Corner | 0 C, 1.62 V | 0 C, 1.98 V | 70 C, 1.62 V | 70 C, 1.98 V |
+|---|---|---|---|---|
+| tt | 39.850 dB | 39.894 dB | 39.806 dB | 39.880 dB |
+| sf_cold | 39.864 dB | 39.895 dB | 39.810 dB | 39.880 dB |
+
+These agree with the lfp bench on the whole channel, which gave 39.80 to 39.89 dB at tt in
+the last CI sign-off run. No coupling figure has come from an extracted core yet.
+
+- Magic counts metal4 over a MIM unit as coupling to that unit's own bottom plate. We
+  extracted one 10 x 10 um unit on a toy cell (`signoff extract`, parasitics "c"). With a
+  9 x 9 um metal4 pad over the top plate, the netlist holds 8.73 fF between the plates
+  beside the MIM device, and with a 1 x 1 um pad over the one via only 0.35 fF (8.31 and
+  0.34 fF with the metal3 enclosure cut from 1 to 0.3 um). Magic's stack for the kit puts
+  the capm layer below metal3, so nothing shields metal4 from the bottom plate in its
+  model. Across C2 this shows up in coupling_gp_outn_ff and coupling_gn_outp_ff, and it
+  lowers the simulated gain by about 0.043 dB per fF unless every C1 unit carries the same
+  share. The layout should therefore draw the same metal4 over every unit of C1 and C2.
+  coupling_gp_outn_ff and coupling_gn_outp_ff then still hold the C2 pad's own share,
+  which is no wiring fault.
