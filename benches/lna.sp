@@ -29,11 +29,12 @@ xholdn outn vdd sky130_fd_pr__cap_mim_m3_1 w=22.21 l=22.21
 
 * SETTLE STATE
 * The operating point search starts where SETTLE leaves the core, with every node of the
-* feedback network at VCM, as in the channel benches.
+* feedback network at VCM, as in the channel benches. The names are those of the
+* extracted core.
 .nodeset v(xlna.gp)={vdd/2} v(xlna.gn)={vdd/2} v(outp)={vdd/2} v(outn)={vdd/2}
-+ v(xlna.xloop.rp1)={vdd/2} v(xlna.xloop.rp2)={vdd/2} v(xlna.xloop.rp3)={vdd/2} v(xlna.xloop.rn1)={vdd/2} v(xlna.xloop.rn2)={vdd/2} v(xlna.xloop.rn3)={vdd/2}
-+ v(xlna.xloop.xrp1.m)={vdd/2} v(xlna.xloop.xrp2.m)={vdd/2} v(xlna.xloop.xrp3.m)={vdd/2} v(xlna.xloop.xrp4.m)={vdd/2}
-+ v(xlna.xloop.xrn1.m)={vdd/2} v(xlna.xloop.xrn2.m)={vdd/2} v(xlna.xloop.xrn3.m)={vdd/2} v(xlna.xloop.xrn4.m)={vdd/2}
++ v(xlna.xloop_rp1)={vdd/2} v(xlna.xloop_rp2)={vdd/2} v(xlna.xloop_rp3)={vdd/2} v(xlna.xloop_rn1)={vdd/2} v(xlna.xloop_rn2)={vdd/2} v(xlna.xloop_rn3)={vdd/2}
++ v(xlna.xloop_xrp1_m)={vdd/2} v(xlna.xloop_xrp2_m)={vdd/2} v(xlna.xloop_xrp3_m)={vdd/2} v(xlna.xloop_xrp4_m)={vdd/2}
++ v(xlna.xloop_xrn1_m)={vdd/2} v(xlna.xloop_xrn2_m)={vdd/2} v(xlna.xloop_xrn3_m)={vdd/2} v(xlna.xloop_xrn4_m)={vdd/2}
 
 .control
 set num_threads=1
