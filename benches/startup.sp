@@ -36,7 +36,7 @@ xafe vdd 0 inp inn iref mode fs_trim0 fs_trim1 fs_trim2 settle vdd vdd step ramp
 .control
 set num_threads=1
 save v(vdd) v(xafe.vtune) v(xafe.vcm) v(xafe.ib_lna) v(xafe.ib_cmp) v(xafe.xcmp.ref_src) v(xafe.ib_ramp)
-+ v(xafe.outp) v(xafe.outn) v(xafe.xlna.gp) v(xafe.xlna.gn) v(xafe.xlna.xloop.xrp1.g) v(xafe.xlna.xloop.xrn1.g)
++ v(xafe.outp) v(xafe.outn) v(xafe.xlna.gp) v(xafe.xlna.gn) v(xafe.xlna.xloop_xrp1_g) v(xafe.xlna.xloop_xrn1_g)
 tran 20n 450u 0 100n
 
 let t90 = 10u
@@ -82,7 +82,7 @@ echo "output_difference_mv = $&output_difference_mv"
 * BAND CHANGE
 * A band has changed once VTUNE and the gates of the units next to the OTA inputs are
 * within 10 mV of their new values. The gates follow VTUNE through the unit followers.
-set band_signals = ( xafe.vtune xafe.xlna.xloop.xrp1.g xafe.xlna.xloop.xrn1.g )
+set band_signals = ( xafe.vtune xafe.xlna.xloop_xrp1_g xafe.xlna.xloop_xrn1_g )
 set band_labels = ( vtune gate_p gate_n )
 let ap_last = 150u
 let lfp_last = 300u
