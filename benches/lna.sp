@@ -1,4 +1,5 @@
 lna core gain at 1 kHz in lfp mode
+.include $ROOT/spice/bias.spice
 
 * SUPPLY AND BIAS
 vdd vdd 0 {vdd}

@@ -1,0 +1,18 @@
+"""Renders build/gds/lna.gds to doc/plots/lna_layout.png with the kit's layer colours."""
+
+import os
+import sys
+
+import klayout.lay as lay
+
+gds = sys.argv[1] if len(sys.argv) > 1 else "build/gds/lna.gds"
+png = sys.argv[2] if len(sys.argv) > 2 else "doc/plots/lna_layout.png"
+view = lay.LayoutView()
+view.load_layout(gds)
+view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+view.max_hier()
+view.zoom_fit()
+view.set_config("background-color", "#ffffff")
+view.set_config("grid-visible", "false")
+view.set_config("text-visible", "false")
+view.save_image(png, 700, 1100)
