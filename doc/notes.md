@@ -620,3 +620,102 @@ circuits of this revision or the one just before the last fix of their block.
 
 The whole of .ci/run on a clean clone took 10.7 minutes on 8 cores, with 70 CPU minutes,
 of which the sign-off's rows took 618 s.
+
+## Closed-loop step of the LNA core
+
+The loop bench breaks the loops inside lna_loops, which the extracted core will not
+contain, so the lna_step bench steps the closed loop of the cell lna itself. It holds lna
+and the bias as the loop bench does, with the electrode model, in the LFP band. The load
+is the loop bench's track-and-hold with its bottom plates at VDD. The benches built on the
+analog top add the comparator's inputs on the held nodes and 20 fF of wire estimate on
+each output, about 40 fF against 6 pF. The transient runs once with TRK high and once with
+TRK low, and each row takes the worse of the two.
+
+- Normal operation. A differential step of 0.5 mV at the electrodes at 5 us gives 49.4 mV
+  at the outputs. Overshoot and settling are read on the output difference against its
+  mean from 145 to 155 us. The high-pass decay over that window is below 0.002% at every
+  corner (overshoot_pct).
+- SETTLE high. SETTLE rises at 155 us. No port then sets the differential output, so at
+  165 us a current of 125 nA is driven into one output and drawn from the other. The OTA
+  inputs (GP and GN) move by 4.0 to 4.3 mV, and overshoot and settling are read there
+  against their mean from 180 to 185 us.
+
+Settling means staying within 1% of the step, counted from the step.
+
+### Limits from the phase margin
+
+The loop rows ask for 60 deg. We take a two-pole loop, an integrator with a second pole
+at ωp, whose crossover is ωc. At 60 deg ωp = √3 ωc, so the closed loop has ωn = √2 ωc and
+a damping of √3/(2√2) = 0.61. Its step overshoots by exp(−πζ/√(1 − ζ²)) = 8.8%, and the
+envelope of its error, exp(−ζωn t) with ζωn = 0.87 ωc, falls to 1% after
+ln(100)/(0.87 ωc) = 0.85/fc.
+
+The loop bench gives these crossovers on the schematic (loop, each corner, TRK high and
+low):
+
+| Corner | Normal, TRK high | Normal, TRK low | SETTLE, TRK high | SETTLE, TRK low |
+|---|---|---|---|---|
+| tt | 13.8 kHz | 16.5 kHz | 366 kHz | 385 kHz |
+| ss_cold | 11.6 kHz | 13.8 kHz | 271 kHz | 289 kHz |
+| ff_hot | 14.5 kHz | 17.4 kHz | 390 kHz | 409 kHz |
+| sf_cold | 11.4 kHz | 13.6 kHz | 296 kHz | 311 kHz |
+| fs_hot | 14.5 kHz | 17.4 kHz | 387 kHz | 407 kHz |
+
+At the lowest crossover, 11.4 kHz in normal operation and 271 kHz with SETTLE high, 0.85/fc
+is 74 us and 3.1 us. These are the rows' limits, with 8.8% on both overshoots.
+
+- A one-pole loop at the same crossover settles in ln(100)/ωc = 0.73/fc, and the exact
+  step of the 60 deg loop in 0.71/fc. A loop that keeps its crossover and falls below
+  58.5 deg, where its first undershoot leaves the 1% band, takes at least 0.92/fc. The
+  settling limit therefore separates the two cases at the slowest corner only, and the
+  overshoot limit holds everywhere.
+- A one-pole loop at the slowest crossover sits 13% under the settling limit, so the
+  margin in normal operation cannot be larger than that.
+
+### Results on the schematic
+
+| Corner | overshoot_pct | settle_us | settle_overshoot_pct | settle_settle_us |
+|---|---|---|---|---|
+| tt | 0.0002% | 53.5 us | 0.0006% | 2.38 us |
+| ss_cold | 0.0009% | 63.4 us | 0.11% | 2.05 us |
+| ff_hot | 0.0002% | 51.0 us | 0.05% | 2.28 us |
+| sf_cold | 0.0011% | 64.6 us | 0.0007% | 2.80 us |
+| fs_hot | 0.0002% | 51.0 us | 0.07% | 2.23 us |
+| Limit | 8.8% | 74 us | 8.8% | 3.1 us |
+
+Each figure is from lna_step (one run at each corner) and is the worse of TRK high and
+low. TRK high is the slower state in normal operation at every corner. In normal
+operation the settling time lies within 1.5% of 0.73/fc at the loop bench's crossover in
+both TRK states, as a one-pole loop with its 91 deg would. Each run took 7.7 to 9.3 s of
+user time on one thread.
+
+- A probe added capacitance to ground at the OTA's folding nodes (a private copy of the
+  OTA, tt). With 200 pF a side, the loop bench gave 52.8 deg (TRK low) and 55.6 deg
+  (TRK high) in normal operation and 13 deg with SETTLE high. lna_step gave overshoots of
+  15.7% and 13.0% in normal operation, close to the 15.4% and 12.7% of two-pole loops at
+  those margins, with a settling time of 105 us, and 101% and 17 us with SETTLE high.
+  With 60 pF the margins were 73 and 23 deg, the normal step overshot by 0.6% and the
+  SETTLE step by 210%.
+- No run was made on an extracted layout, because the core is not drawn yet. The
+  extraction lowers the crossover through its added capacitance, and the settling rows
+  then show it against the schematic's crossover.
+
+### Failures met
+
+- The first SETTLE step raised SETTLE while the outputs still held the 50 mV of the normal
+  step, and read the outputs. At ss_cold they crossed their final value by 7.8% of the
+  step, while the loop bench gives 80 deg there. The figure was the same at half the step
+  and with a 5 ns time step. A step in series with the OTA inputs of lna_loops (probe,
+  ss_cold, SETTLE and TRK high) gave 65% at the outputs and 0.1% at the inputs.
+  The output is the OTA input plus the drop across the switch, and the current that
+  charges C1 through it adds a zero. The bench now steps a current into the outputs and
+  reads the OTA inputs, where the response has the loop's poles alone.
+- The first cut held the analog top and drove SETTLE and TRK through behavioural sources
+  scaled by VDD. At sf_cold the operating point search failed and its transient fallback
+  left the OTA inputs at 18 mV and the outputs at 1.43 V, so the outputs did not move with
+  the step. With plain sources it converged. The bench now holds the blocks directly,
+  because the current step needs the LNA outputs at the top level, and its search
+  converges from zero at all five corners without a nodeset. The nodeset of the other LNA
+  benches names the hierarchy of the analog top. The bench fails when either step is far
+  from its expected size.
+
