@@ -719,3 +719,19 @@ user time on one thread.
   benches names the hierarchy of the analog top. The bench fails when either step is far
   from its expected size.
 
+### The circuit fault, re-aimed
+
+follower_body_to_ground now ties the body of the follower replica xmfr in the bias to
+ground instead of its source. The bias stays on its schematic once the core is drawn, so
+the fault still reaches the ap bench. The replica follower's current at the voltage that
+the servo holds falls (22.6 nA to 5.2 nA at tt, 0 C, 1.62 V), VTUNE falls with it (0.515
+to 0.459 V), and every unit follower carries less.
+
+| Corner | ap_highpass, clean | ap_highpass, with the fault |
+|---|---|---|
+| tt, four supply and temperature ends | 313 to 350 Hz | 9.3 to 55 Hz |
+| ss_cold, four ends | 273 to 306 Hz | 9.7 to 57 Hz |
+
+Both runs are ap on the schematic, the faulted one on a private copy with the patch
+applied. The row's window is 150 to 600 Hz, so the fault keeps `fails = "spec:ap_highpass"`.
+The fault check of `signoff run` was not run.
