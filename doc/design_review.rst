@@ -5,8 +5,7 @@ The channel plan was reviewed before design work, from the requirements and the 
 alone, by working concrete cases through reading and arithmetic. A second review of the
 plan added cases S1 to S5 after the first circuits existed. A review of the first working
 channel at all five corners and at the crossings added L1 to L9, and a review of the revised
-plan against its budgets added B1 to B3. B2 and B3 concern the drawn LNA core and are listed
-with it. Every fix keeps the specification's rows as they are. Where a finding changed
+plan against its budgets added B1 to B3. Every fix keeps the specification's rows as they are. Where a finding changed
 the plan, the circuit follows the fix, and the run named last covers it.
 
 .. list-table::
@@ -211,3 +210,22 @@ the plan, the circuit follows the fix, and the run named last covers it.
      - The search picks the code with the largest code amplitude at most 117/128 = 0.914 of
        ideal, and full_scale_mv = 5 mV × 117 / (128 × ratio).
      - trim at every corner, printing the ratio, the code and full_scale_mv.
+   * - B2
+     - C2 at the centre of the array forces each output about 100 um under the met4 input
+       grid, about 23 fF of coupling against the 19 fF between the schematic's gain and the
+       39 dB limit.
+     - major
+     - C1 takes whole rows whose met4 fingers reach a GP spine on the left and a GN spine on
+       the right. C2P and C2N are the outer units of the row nearest the OTA, beside their
+       spines. Each output reaches its C2 from the load capacitors at the far end on met2
+       beneath the C1 bottom plates, and never runs beside or under an input net.
+     - lna at every corner, printing gain_1k_db and the extracted coupling from each OTA
+       input to each output.
+   * - B3
+     - follower_body_to_ground patched spice/pseudores.spice, which stops being simulated
+       once the core is drawn, so it no longer reached ap_highpass.
+     - major
+     - The fault ties the body of the replica follower in spice/bias.spice to ground, which
+       stays on the schematic; it moves the AP corner to 9 to 57 Hz. A layout fault, the
+       deep n-well left out under the pseudo-resistor followers, is caught by LVS.
+     - the fault check of both configurations in CI.

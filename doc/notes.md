@@ -642,8 +642,8 @@ and no dummy is added.
 The lanes are 0.38 um wide. DRC (the kit's KLayout deck and Magic's full rules) and LVS
 were run with `signoff run --only drc,lvs` on a test cell that holds lna_cmfb alone with its
 ports labelled, against spice/cmfb.spice. Both pass, with 36 devices and 7 ports matched,
-and the LVS run gives an area of 3327 um². Capacitance extraction and benches on the
-extracted netlist were not run, and the block is not yet placed in the cell lna.
+and the LVS run gives an area of 3327 um². The block is placed under the OTA in the cell
+lna, and its extraction is part of the core's (see The drawn LNA core).
 
 - Poly spacing (poly.2) between the stacked tail rows at a pitch of 2.0 um. A row's top gate
   bar ends 0.75 um above its diffusion and the next row's gates start 0.13 um below theirs,
@@ -652,14 +652,15 @@ extracted netlist were not run, and the block is not yet placed in the cell lna.
 ## The core's own bench and its coupling figures
 
 The drawn core is signed off in signoff/lna.toml, whose bench (benches/lna.sp) holds the
-core and the bias block alone, in LFP, with the electrode model on each input and one
+core and the bias block alone (the bias by the deck's own include, as a fixture, so the
+configuration judges the drawn cell alone), in LFP, with the electrode model on each input and one
 hold capacitor on each output, its bottom plate at VDD as while tracking. The bench's
 post script (measure/coupling.py) sums the extracted netlist's C elements between each
 OTA input and each output and prints them in fF beside gain_1k_db. The C2 units are MIM
 devices in that netlist, so C2 itself never counts. On the schematic the script prints no
 coupling, because the schematic has no drawn wiring.
 
-The core is not drawn in this revision, so only the schematic was run:
+Before the core was drawn only the schematic was run:
 `signoff sim signoff/lna.toml lna --corner tt --schematic`, and the same at sf_cold.
 
 | Corner | 0 C, 1.62 V | 0 C, 1.98 V | 70 C, 1.62 V | 70 C, 1.98 V |
@@ -668,7 +669,7 @@ The core is not drawn in this revision, so only the schematic was run:
 | sf_cold | 39.864 dB | 39.895 dB | 39.810 dB | 39.880 dB |
 
 These agree with the lfp bench on the whole channel, which gave 39.80 to 39.89 dB at tt in
-the last CI sign-off run. No coupling figure has come from an extracted core yet.
+the last CI sign-off run. The figures of the extracted core are in The drawn LNA core.
 
 - Magic counts metal4 over a MIM unit as coupling to that unit's own bottom plate. We
   extracted one 10 x 10 um unit on a toy cell (`signoff extract`, parasitics "c"). With a
@@ -678,7 +679,7 @@ the last CI sign-off run. No coupling figure has come from an extracted core yet
   the capm layer below metal3, so nothing shields metal4 from the bottom plate in its
   model. Across C2 this shows up in coupling_gp_outn_ff and coupling_gn_outp_ff, and it
   lowers the simulated gain by about 0.043 dB per fF unless every C1 unit carries the same
-  share. The layout should therefore draw the same metal4 over every unit of C1 and C2.
+  share. The layout therefore draws the same metal4 over every unit of C1 and C2.
   coupling_gp_outn_ff and coupling_gn_outp_ff then still hold the C2 pad's own share,
   which is no wiring fault.
 
