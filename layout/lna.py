@@ -66,33 +66,26 @@ class Canvas:
 # Each draws a square cut centred on (x, y) with its enclosures, from the kit's rules
 # (licon and mcon 0.17, via 0.15, via2 and via3 0.2).
 
-def licon_diff(c, x, y):
-    c.box(LICON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-    c.box(LI, x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+def cut(c, layer, half, x, y, *pads):
+    c.box(layer, x - half, y - half, x + half, y + half)
+    for pad, px, py in pads:
+        c.box(pad, x - px, y - py, x + px, y + py)
 
 
 def mcon(c, x, y):
-    c.box(MCON, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-    c.box(LI, x - 0.085, y - 0.085, x + 0.085, y + 0.085)
-    c.box(MET1, x - 0.16, y - 0.145, x + 0.16, y + 0.145)
+    cut(c, MCON, 0.085, x, y, (LI, 0.085, 0.085), (MET1, 0.16, 0.145))
 
 
 def via1(c, x, y):
-    c.box(VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
-    c.box(MET1, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
-    c.box(MET2, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+    cut(c, VIA1, 0.075, x, y, (MET1, 0.16, 0.13), (MET2, 0.16, 0.13))
 
 
 def via2(c, x, y):
-    c.box(VIA2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    c.box(MET2, x - 0.185, y - 0.14, x + 0.185, y + 0.14)
-    c.box(MET3, x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+    cut(c, VIA2, 0.1, x, y, (MET2, 0.185, 0.14), (MET3, 0.19, 0.19))
 
 
 def via3(c, x, y):
-    c.box(VIA3, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
-    c.box(MET3, x - 0.19, y - 0.19, x + 0.19, y + 0.19)
-    c.box(MET4, x - 0.19, y - 0.19, x + 0.19, y + 0.19)
+    cut(c, VIA3, 0.1, x, y, (MET3, 0.19, 0.19), (MET4, 0.19, 0.19))
 
 
 def stack(c, x, y, top):
@@ -209,32 +202,25 @@ class Mos:
 # A row of tap contacts: p+ in the substrate or a p-well, n+ in an n-well.
 
 def tap(c, x0, y0, x1, y1, kind):
-    c.box(TAP, x0, y0, x1, y1)
-    implant = PSDM if kind == "p" else NSDM
-    c.box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
+    tap_li(c, x0, y0, x1, y1, kind)
     horizontal = (x1 - x0) >= (y1 - y0)
     length = (x1 - x0) if horizontal else (y1 - y0)
-    count = max(1, int((length - 0.24 - 0.17) / 0.34) + 1)
-    span = (count - 1) * 0.34
+    span = (max(1, int((length - 0.24 - 0.17) / 0.34) + 1) - 1) * 0.34
+    mspan = int(span / 0.36) * 0.36
     cx, cy = (x0 + x1) / 2, (y0 + y1) / 2
-    for k in range(count):
-        offset = -span / 2 + k * 0.34
-        px, py = (cx + offset, cy) if horizontal else (cx, cy + offset)
-        c.box(LICON, px - 0.085, py - 0.085, px + 0.085, py + 0.085)
-    mcount = max(1, int((span + 0.17 - 0.17) / 0.36) + 1)
-    mspan = (mcount - 1) * 0.36
+    cuts_along(c, MCON, cx, cy, mspan, 0.36, horizontal)
     if horizontal:
-        c.box(LI, cx - span / 2 - 0.165, cy - 0.085, cx + span / 2 + 0.165, cy + 0.085)
-        for k in range(mcount):
-            px = cx - mspan / 2 + k * 0.36
-            c.box(MCON, px - 0.085, cy - 0.085, px + 0.085, cy + 0.085)
         c.box(MET1, cx - mspan / 2 - 0.145, cy - 0.115, cx + mspan / 2 + 0.145, cy + 0.115)
     else:
-        c.box(LI, cx - 0.085, cy - span / 2 - 0.165, cx + 0.085, cy + span / 2 + 0.165)
-        for k in range(mcount):
-            py = cy - mspan / 2 + k * 0.36
-            c.box(MCON, cx - 0.085, py - 0.085, cx + 0.085, py + 0.085)
         c.box(MET1, cx - 0.115, cy - mspan / 2 - 0.145, cx + 0.115, cy + mspan / 2 + 0.145)
+
+
+def cuts_along(c, layer, cx, cy, span, pitch, horizontal):
+    """0.17 um cuts at a pitch over a span centred on (cx, cy)."""
+    for k in range(int(round(span / pitch)) + 1):
+        offset = -span / 2 + k * pitch
+        px, py = (cx + offset, cy) if horizontal else (cx, cy + offset)
+        c.box(layer, px - 0.085, py - 0.085, px + 0.085, py + 0.085)
 
 
 def ring(c, x0, y0, x1, y1, kind, width=0.5):
@@ -309,13 +295,9 @@ def tap_li(c, x0, y0, x1, y1, kind):
     c.box(implant, x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
     horizontal = (x1 - x0) >= (y1 - y0)
     length = (x1 - x0) if horizontal else (y1 - y0)
-    count = max(1, int((length - 0.24 - 0.17) / 0.34) + 1)
-    span = (count - 1) * 0.34
+    span = (max(1, int((length - 0.24 - 0.17) / 0.34) + 1) - 1) * 0.34
     cx, cy = (x0 + x1) / 2, (y0 + y1) / 2
-    for k in range(count):
-        offset = -span / 2 + k * 0.34
-        px, py = (cx + offset, cy) if horizontal else (cx, cy + offset)
-        c.box(LICON, px - 0.085, py - 0.085, px + 0.085, py + 0.085)
+    cuts_along(c, LICON, cx, cy, span, 0.34, horizontal)
     if horizontal:
         c.box(LI, cx - span / 2 - 0.165, cy - 0.085, cx + span / 2 + 0.165, cy + 0.085)
     else:
@@ -498,14 +480,8 @@ def draw_pseudores(layout):
     follower = Mos(c, 10.43, 2.43, 0.42, 2, 1, "n", gates="top", gate_ends=("left",))
     tap(c, 9.43, 2.43, 9.83, 2.85, "p")
     wire(c, MET1, [(9.63, 2.64), (follower.strips[0], 2.64)], 0.23)
-    c.box(DNWELL, hole[0] - 1.03, hole[1] - 1.03, hole[2] + 1.03, hole[3] + 1.03)
-    for x0, y0, x1, y1 in [(hole[0] - 1.43, hole[1] - 1.43, hole[2] + 1.43, hole[1]),
-                           (hole[0] - 1.43, hole[3], hole[2] + 1.43, hole[3] + 1.43),
-                           (hole[0] - 1.43, hole[1], hole[0], hole[3]),
-                           (hole[2], hole[1], hole[2] + 1.43, hole[3])]:
-        c.box(NWELL, x0, y0, x1, y1)
-    tap(c, hole[0] - 1.0, hole[1] - 1.0, hole[2] + 1.0, hole[1] - 0.6, "n")
-    wire(c, MET1, [(follower.strips[1], 2.64), (follower.strips[1], hole[1] - 0.8)], 0.32)
+    rail = isolated_well(c, *hole, tap_side="bottom")
+    wire(c, MET1, [(follower.strips[1], 2.64), (follower.strips[1], rail)], 0.32)
 
     # GATE NET G
     gx, gy = pair.gate_pins["top"][0]
@@ -582,8 +558,8 @@ TRACK = 0.28       # met2 track, as tall as a via2 landing
 LINE = 0.29        # met1 gate line, as tall as a gate pad
 
 
-def isolated_well(c, x0, y0, x1, y1):
-    """A p-well hole in a deep n-well, ringed by n-well with an n-tap along its top side.
+def isolated_well(c, x0, y0, x1, y1, tap_side="top"):
+    """A p-well hole in a deep n-well, ringed by n-well with an n-tap along one side.
 
     Returns the height of the tap's met1, which is for VDD.
     """
@@ -592,8 +568,11 @@ def isolated_well(c, x0, y0, x1, y1):
     c.box(NWELL, x0 - 1.43, y1, x1 + 1.43, y1 + 1.43)
     c.box(NWELL, x0 - 1.43, y0, x0, y1)
     c.box(NWELL, x1, y0, x1 + 1.43, y1)
-    tap(c, x0 - 1.0, y1 + 0.6, x1 + 1.0, y1 + 1.0, "n")
-    return y1 + 0.8
+    if tap_side == "top":
+        tap(c, x0 - 1.0, y1 + 0.6, x1 + 1.0, y1 + 1.0, "n")
+        return y1 + 0.8
+    tap(c, x0 - 1.0, y0 - 1.0, x1 + 1.0, y0 - 0.6, "n")
+    return y0 - 0.8
 
 
 def draw_cmfb(layout):
