@@ -797,3 +797,68 @@ to 0.459 V), and every unit follower carries less.
 Both runs are ap on the schematic, the faulted one on a private copy with the patch
 applied. The row's window is 150 to 600 Hz, so the fault keeps `fails = "spec:ap_highpass"`.
 The fault check of `signoff run` was not run.
+
+## The drawn LNA core
+
+The cell lna is drawn by layout/lna.py, which `make gds` runs into build/gds/lna.gds. The
+OTA sits under the capacitor array with its input pair nearest it, and the CMFB sits under
+the OTA. The P side of the feedback network (GP and OUTN) is on the left and the N side
+mirrors it on the right.
+
+- The array is 12 columns by 28 rows of 10 x 10 um units at a pitch of 11.6 by 11.8 um,
+  which keeps every capm 1.34 um from metal3 of another net. C1P and C1N take whole rows
+  in the pattern NPPNNPPNNP, mirrored, so both share one centroid and every column. Each
+  row's top plates form one met4 finger that reaches the GP spine on the left or the GN
+  spine on the right, so the two input nets interleave as combs on met4 and never cross.
+  The bottom plates join the same way on met3 under the spines and leave at the top.
+- C2P and C2N are the outer units of the row nearest the OTA, beside their spines. Each
+  output rises outside the array to its load capacitors in the five rows at the far end,
+  and returns on met2 beneath the C1 bottom plates to its C2 unit.
+- The load capacitors now have their top plate on VSS (spice/lna.spice follows), so a
+  VSS sheet covers the output plates, and no output needs met4.
+- A ring of dummy units, both plates on VSS, closes the array, and the dummies between C2P
+  and C2N fill the rest of their row. LVS drops them as shorted.
+- The input pair is ABBA in two-finger units with an off dummy finger at each end on TAIL,
+  and its substrate ring. The dummies are in the schematic (spice/ota.spice), because LVS
+  keeps a transistor whose drain and source are tied together. The folding sources are
+  AABBBBAA with the PB diode and the NC feeder at the ends of the same diffusion, and the
+  output sinks are ABBA.
+- Each chain of four pseudo-resistor units is folded two by two beside the input pair,
+  under its input net's run to the spine. Each follower has its own deep n-well with its
+  p-well tap on its source, and each pair its own n-well on its midpoint.
+- Each net in the OTA's routing channels has a met2 track at a height chosen by hand; pins
+  drop straight onto it. The script refuses two nets whose drops would meet.
+
+The core's configuration (signoff/lna.toml) checks it with the kit's KLayout deck and
+Magic's full rules, LVS against spice/lna.spice, and capacitance extraction. Resistance
+is not extracted, as the tool notes advise for the MIM array, and antennas are not checked.
+
+Magic's extraction puts about 10.5 fF between the plates of every MIM unit beside the MIM
+device (1.047 pF from INP to GP over the 100 units of C1P, 9.67 fF from GP to OUTN at the
+one unit of C2P), the effect found on a single unit before the core was drawn. Every unit
+carries the same met4, so C1 and C2 both grow by about 5% and their ratio holds: the
+extracted LFP gain is 0.03 to 0.07 dB above the schematic's at tt. The same effect makes
+most of coupling_gp_outn_ff and coupling_gn_outp_ff, which therefore read about 10 fF; the
+cross terms, GP to OUTP and GN to OUTN, are 0.14 and 0.43 fF. The extracted wiring
+capacitance that sign-off reports is dominated by it too.
+
+Failures met while drawing, each with its fix:
+
+- PC and NC shorted in channel A: a gate pad dropping up to PC and one dropping down to NC
+  sat at the same x. The NMOS row now starts 2 um to the right, and the script refuses any
+  two drops of different nets closer than 0.45 um whose spans overlap.
+- LVS named a device that reached VSS only through the substrate: the tap rail over the
+  NMOS row is li1 only, so TAIL can cross it on met1, and nothing joined it to the VSS
+  track. It now has mcons and met1 to the track at both ends.
+- Met1 spacing (met1.2) between two 0.32 um pads joined by a 0.29 um wire, a notch of
+  0.015 um. Wires between pads are 0.32 um wide.
+- MiM cap spacing to via2 (capm.8): a via2 0.1 um from capm fails Magic, which measures
+  from the via2's own enclosure. The bottom plate's lower edge is 0.45 um wide and the
+  via2s sit 0.15 um from capm.
+- Metal3 area (met3.6) at via stacks: 0.38 um pads are under 0.24 um². A stack draws a
+  0.5 um pad on met3.
+- The core's lna_gain row was reported as met only on the schematic while the bias block
+  was a listed cell without a layout. The bias is now the bench's fixture by its own
+  include, and the configuration judges the drawn cell alone.
+- Benches that name inner nets (benches/settle_state.inc, benches/startup.sp) failed on
+  the flat extraction, where x1/n becomes x1_n. They use the extracted names.
