@@ -1021,7 +1021,8 @@ class Array:
 # at the far end and returns beneath C1 to its C2 unit. The CMFB sits under the OTA.
 
 ROUTE_Y = 45.0                        # input nets from the OTA to the spines, on met4
-VTUNE_Y, SETTLE_Y = 17.6, 18.2        # across the OTA between channel B and the pair
+VTUNE_Y = 17.6                        # across the OTA between channel B and the pair
+SETTLE_Y = 43.0                       # over the pair, far from VTUNE, whose LFP node a SETTLE edge would kick
 LOWER = {"OUTN": -3.0, "OUTP": -3.6, "IBIAS": -4.2, "CMC": -4.8}
 
 

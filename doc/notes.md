@@ -862,3 +862,16 @@ Failures met while drawing, each with its fix:
   include, and the configuration judges the drawn cell alone.
 - Benches that name inner nets (benches/settle_state.inc, benches/startup.sp) failed on
   the flat extraction, where x1/n becomes x1_n. They use the extracted names.
+- Start-up failed at fs_hot on the first extracted run, 128 us against the limit of 100
+  us (CI, before this fix). The VTUNE and SETTLE lines ran side by side across the OTA,
+  0.3 um apart, with 14.5 fF between them. In LFP mode VTUNE is the node of the 60-unit
+  sink diode, which carries the replica follower's 0.25 nA at fs and 70 C, so the kick of
+  SETTLE's fall took 128 us to recover. SETTLE now runs over the input pair, 25 um from
+  VTUNE, and start-up at fs_hot is 65 us. The move also halves the mismatch of SETTLE's
+  coupling to GP and GN, now 1.16 and 1.06 fF.
+- mode_change_to_lfp at fs_hot rose from 58 us on the schematic to 95 us on the
+  extracted core, against its limit of 100 us. In LFP each unit follower carries a
+  fiftieth of 0.25 nA there, and the extraction adds about 2.5 fF of wiring to each unit
+  gate (6 fF in all, 2.8 fF of it to VDD, where the gate line crosses the deep n-well's
+  ring). The row is met, with 5% margin at that corner.
+
