@@ -63,8 +63,10 @@ typical: cosim
 	$(PYTHON) measure/sinefit.py $(CHANNEL_RUN)/channel_codes.txt --t0 51.25e-6 --vdd 1.8 --before 1.152e-3 --print-codes
 
 # PLOTS
-# The README's plots, from the typical corner. Needs matplotlib.
-plots: cosim
+# The README's plots, from the typical corner with the extracted LNA core, and the
+# core's layout. Needs matplotlib.
+plots: cosim gds
+	$(PYTHON) scripts/plot_layout.py
 	signoff sim signoff/dawrel.toml lfp --corner tt
 	signoff sim signoff/dawrel.toml ap --corner tt
 	signoff sim signoff/dawrel.toml channel --corner tt

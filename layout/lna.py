@@ -223,14 +223,6 @@ def cuts_along(c, layer, cx, cy, span, pitch, horizontal):
         c.box(layer, px - 0.085, py - 0.085, px + 0.085, py + 0.085)
 
 
-def ring(c, x0, y0, x1, y1, kind, width=0.5):
-    """A closed tap ring whose inner edge is the given box."""
-    tap(c, x0 - width, y0 - width, x1 + width, y0, kind)
-    tap(c, x0 - width, y1, x1 + width, y1 + width, kind)
-    tap(c, x0 - width, y0, x0, y1, kind)
-    tap(c, x1, y0, x1 + width, y1, kind)
-
-
 # MIM UNIT
 # capm 10 x 10 um on its met3 bottom plate, with a via3 grid to the met4 top plate.
 UNIT = 10.0
@@ -515,7 +507,7 @@ def draw_pseudores(layout):
 
     # VDD
     stack(c, RES_VDD_X, hole[1] - 0.8, MET3)
-    return c, pair
+    return c
 
 
 def draw_chain(layout, unit):
@@ -1026,7 +1018,7 @@ SETTLE_Y = 43.0                       # over the pair, far from VTUNE, whose LFP
 LOWER = {"OUTN": -3.0, "OUTP": -3.6, "IBIAS": -4.2, "CMC": -4.8}
 
 
-def draw_switch(c, x, y, strips, ends):
+def draw_switch(c, x, y, ends):
     return Mos(c, x, y, 1.5, 0.5, 1, "n", gates="bottom", gate_ends=ends)
 
 
@@ -1038,7 +1030,7 @@ def draw_lna(layout):
     vss_track = pins["VSS"][1]
 
     # PSEUDO-RESISTOR CHAINS
-    unit, _ = draw_pseudores(layout)
+    unit = draw_pseudores(layout)
     chain, chain_pins = draw_chain(layout, unit)
     cy = 33.0
     sides = {"P": (4.0, False), "N": (width - 4.0, True)}
@@ -1052,8 +1044,8 @@ def draw_lna(layout):
         top.place(chain, ox, cy, mirror_x=mirror)
 
     # SETTLE SWITCHES
-    sw_p = draw_switch(top, 1.0, 40.5, None, ("left",))
-    sw_n = draw_switch(top, width - 2.4, 40.5, None, ("right",))
+    sw_p = draw_switch(top, 1.0, 40.5, ("left",))
+    sw_n = draw_switch(top, width - 2.4, 40.5, ("right",))
 
     # CAPACITOR ARRAY
     x0 = 38.025
@@ -1064,9 +1056,7 @@ def draw_lna(layout):
 
     # INPUT NETS ON MET4
     # Each drops to its devices through a via stack at the device.
-    for net, side, pad, switch_x, lo, hi in (
-            ("GP", "P", pins["GP"], sw_p.strips[0], None, None),
-            ("GN", "N", pins["GN"], sw_n.strips[1], None, None)):
+    for side, pad, switch_x in (("P", pins["GP"], sw_p.strips[0]), ("N", pins["GN"], sw_n.strips[1])):
         ax, ay = at(side, chain_pins["A"])
         stack(top, ax, ay, MET4)
         wire(top, MET4, [(ax, ay), (ax, ROUTE_Y)], 0.6)

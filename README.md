@@ -19,9 +19,14 @@ bias, so each band's corner holds from 0 to 70 C and across process.
 
 ## Results
 
-The figures below come from `signoff run signoff/dawrel.toml`, run whole by CI (.ci/run)
-on a clean clone of this revision. They are all from the schematic, with estimated wire
-loads. No figure comes from an extracted layout, because no block is drawn yet. The corners
+The figures below come from `signoff run signoff/dawrel.toml` and `signoff run
+signoff/lna.toml`, run whole by CI (.ci/run) on a clean clone of this revision. The LNA
+core is drawn: every bench that holds it simulates its capacitance extraction, while the
+bias, track-and-hold, ramp and comparator are simulated from their schematics with
+estimated wire loads. The loop rows break the loops inside the schematic's lna_loops,
+which the extraction does not contain, so they stay on the schematic, and the closed-loop
+step rows show the drawn core's stability. The last column says which LNA each row
+simulates. The corners
 are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ff_hot (ff, 1.98 V, 70 C), sf_cold (sf,
 1.62 V, 0 C) and fs_hot (fs, 1.98 V, 70 C), with the passives high at the cold corners and
 low at the hot ones. The LNA rows also run at both supply ends and at 0 and 70 C within
@@ -31,8 +36,8 @@ is the .noise estimate. Every row is taken with the full-scale trim at code 2, e
 full_scale, which the trim bench takes at the code that its search picks. What is not met
 or not built is listed in signoff/pending.
 
-| Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Bench |
-|---|---|---|---|---|---|---|---|
+| Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Bench | LNA |
+|---|---|---|---|---|---|---|---|---|
 | LFP gain at 1 kHz (lfp_gain), range over the ends | 39 to 41 dB | 39.80 to 39.89 dB | 39.81 to 39.90 dB | 39.80 to 39.88 dB | 39.81 to 39.89 dB | 39.81 to 39.89 dB | lfp |
 | LFP high-pass corner (lfp_highpass), range over the ends | at most 10 Hz | 2.78 to 4.44 Hz | 2.32 to 3.87 Hz | 3.33 to 5.15 Hz | 0.91 to 2.66 Hz | 5.33 to 6.33 Hz | lfp |
 | LFP high-pass corner, stretch goal (lfp_highpass_stretch) | at most 1 Hz | 4.44 Hz, missed | 3.87 Hz, missed | 5.15 Hz, missed | 2.66 Hz, missed | 6.33 Hz, missed | lfp |
@@ -55,6 +60,23 @@ or not built is listed in signoff/pending.
 | Residual of the sine fit (function) | at most 2 LSB | 0.40 LSB | 0.43 LSB | 0.23 LSB | 0.41 LSB | 0.33 LSB | channel |
 | Full scale at the trim code (full_scale) | at least 5.0 mV | 5.22 mV, code 4 | 5.11 mV, code 6 | 5.29 mV, code 2 | 5.12 mV, code 6 | 5.25 mV, code 2 | trim |
 
+### The drawn LNA core
+
+layout/lna.py draws the whole cell lna (OTA, CMFB, eight pseudo-resistor units, C1, C2,
+the load capacitors and the SETTLE switches) with klayout.db, and `make gds` writes
+build/gds/lna.gds. Its own configuration, signoff/lna.toml, passes DRC with the kit's
+KLayout deck and Magic's full rules, LVS against spice/lna.spice, and capacitance
+extraction, and judges the core's gain on the extraction with the bias block as the
+bench's fixture. Resistance is not extracted and antennas are not checked.
+
+| Figure | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|---|
+{{CORE}}
+
+{{CORE_TEXT}}
+
+![LNA core layout](doc/plots/lna_layout.png)
+
 ## Using it
 
 On a fresh machine with the tools below:
@@ -64,17 +86,19 @@ make typical    # the whole channel at tt: a 1 kHz sine of 4 mV, its 21 codes an
 make test       # the controller's Icarus benches, the measurement tests and a co-simulation smoke test
 ```
 
-`make blocks` runs each block's own bench at the five corners, `make crossings` runs the
+`make gds` draws the LNA core, `make blocks` runs each block's own bench at the five corners, `make crossings` runs the
 block benches and the shortest channel benches once at the four crossings that the corners
 leave out, and `make plots` redraws the plots below. CI runs `.ci/run`, which builds from source, runs `make test`, prints
 signoff/pending and signs off every configuration in signoff/.
 
 The project needs ngspice 45 with XSPICE, Verilator, Icarus Verilog, Yosys, Python 3 with
-numpy and pytest, the SKY130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off
+numpy, pytest and the klayout module, Magic and Netgen (which `signoff` runs for DRC, LVS
+and extraction), the SKY130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off
 tool. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means
 that everything that failed is listed in signoff/pending.
 
-The plots come from `make plots`, which runs lfp, ap and channel at tt on the schematic.
+The plots come from `make plots`, which runs lfp, ap and channel at tt with the extracted
+LNA core, and draws the core's layout.
 
 ![LNA response](doc/plots/lna_response.png)
 
@@ -84,10 +108,11 @@ The plots come from `make plots`, which runs lfp, ap and channel at tt on the sc
 
 | Folder | Contents |
 |---|---|
+| layout/ | lna.py, the script that draws the LNA core |
 | spice/ | One block a file: ota, cmfb, pseudores, lna, bias, track_hold, ramp, comparator, and afe, the analog top |
 | rtl/ | The controller and its co-simulation wrapper |
 | benches/ | ngspice decks of the sign-off rows, the trim bench, and the crossings configuration; benches/blocks holds the block benches |
-| measure/ | The sine fit of the channel bench and the full-scale trim search |
-| signoff/ | The sign-off configuration, the locked limits and the pending list |
+| measure/ | The sine fit of the channel bench, the full-scale trim search and the extracted coupling of the LNA core |
+| signoff/ | The sign-off configurations of the channel and of the drawn LNA core, the locked limits and the pending list |
 | doc/ | Datasheet, design review, design notes and plots |
 | tests/ | Logic benches, measurement tests, planted faults |
