@@ -38,27 +38,31 @@ or not built is listed in signoff/pending.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Bench | LNA |
 |---|---|---|---|---|---|---|---|---|
-| LFP gain at 1 kHz (lfp_gain), range over the ends | 39 to 41 dB | 39.80 to 39.89 dB | 39.81 to 39.90 dB | 39.80 to 39.88 dB | 39.81 to 39.89 dB | 39.81 to 39.89 dB | lfp |
-| LFP high-pass corner (lfp_highpass), range over the ends | at most 10 Hz | 2.78 to 4.44 Hz | 2.32 to 3.87 Hz | 3.33 to 5.15 Hz | 0.91 to 2.66 Hz | 5.33 to 6.33 Hz | lfp |
-| LFP high-pass corner, stretch goal (lfp_highpass_stretch) | at most 1 Hz | 4.44 Hz, missed | 3.87 Hz, missed | 5.15 Hz, missed | 2.66 Hz, missed | 6.33 Hz, missed | lfp |
-| AP high-pass corner (ap_highpass), range over the ends | 150 to 600 Hz | 313 to 350 Hz | 273 to 306 Hz | 364 to 403 Hz | 263 to 292 Hz | 379 to 424 Hz | ap |
-| AP low-pass corner (ap_lowpass), worst end | at least 5 kHz | 9.4 kHz | 8.5 kHz | 10.3 kHz | 8.4 kHz | 10.4 kHz | ap |
-| AP input noise, 300 Hz to 5 kHz, .noise estimate (ap_noise), worst end | at most 6 uVrms | 5.00 uVrms | 4.92 uVrms | 5.07 uVrms | 4.89 uVrms | 5.11 uVrms | ap |
-| AP input noise, stretch goal (ap_noise_stretch) | at most 4 uVrms | 5.00 uVrms, missed | 4.92 uVrms, missed | 5.07 uVrms, missed | 4.89 uVrms, missed | 5.11 uVrms, missed | ap |
-| CMRR at 1 kHz, worst of 30 samples (cmrr) | at least 50 dB | 63.3 dB | 62.3 dB | 62.6 dB | 68.7 dB | 61.9 dB | cmrr |
-| Differential phase margin, worst state (dm_stability) | at least 60 deg | 91.2 deg | 80.2 deg | 91.1 deg | 91.2 deg | 91.1 deg | loop |
-| Common-mode phase margin, worst state (cm_stability) | at least 60 deg | 71.0 deg | 77.9 deg | 68.2 deg | 74.2 deg | 65.6 deg | loop |
-| Start-up (startup) | at most 100 us | 33.6 us | 66.4 us | 52.2 us | 52.6 us | 73.9 us | startup |
-| Band change, LFP to AP (mode_change_to_ap) | at most 100 us | 6.3 us | 6.9 us | 6.2 us | 7.5 us | 10.4 us | startup |
-| Band change, AP to LFP (mode_change_to_lfp) | at most 100 us | 1.4 us | 0.7 us | 5.0 us | 0.1 us | 58.0 us | startup |
-| AP gain change at full scale (ap_swing_gain) | at most 1 dB | 0.06 dB | 0.01 dB | 0.11 dB | 0.04 dB | 0.12 dB | swing |
-| AP distortion at full scale (ap_swing_distortion) | at most 4% | 0.95% | 0.83% | 0.97% | 0.73% | 1.02% | swing |
-| Offset, mean of 30 samples (offset_mean) | −4 to 4 LSB | −0.10 LSB | 0.54 LSB | −0.62 LSB | 0.50 LSB | −0.93 LSB | offset |
-| Offset, sigma of 30 samples (offset_sigma) | at most 2 LSB | 0.79 LSB | 0.85 LSB | 0.79 LSB | 0.86 LSB | 1.07 LSB | offset |
-| Power, larger of the two bands (power) | at most 45 uW at tt | 35.3 uW | 29.1 uW, not judged | 43.2 uW, not judged | 32.1 uW, not judged | 44.1 uW, not judged | channel |
-| Code amplitude over ideal, code 2 (function_typical) | 0.9 to 1.1 at tt | 0.983 | 1.117, not judged | 0.865, not judged | 1.110, not judged | 0.871, not judged | channel |
-| Residual of the sine fit (function) | at most 2 LSB | 0.40 LSB | 0.43 LSB | 0.23 LSB | 0.41 LSB | 0.33 LSB | channel |
-| Full scale at the trim code (full_scale) | at least 5.0 mV | 5.22 mV, code 4 | 5.11 mV, code 6 | 5.29 mV, code 2 | 5.12 mV, code 6 | 5.25 mV, code 2 | trim |
+| LFP gain at 1 kHz (lfp_gain), range over the ends | 39 to 41 dB | 39.87 to 39.97 dB | 39.86 to 39.97 dB | 39.88 to 39.97 dB | 39.87 to 39.96 dB | 39.89 to 39.97 dB | lfp | extracted |
+| LFP high-pass corner (lfp_highpass), range over the ends | at most 10 Hz | 2.68 to 4.34 Hz | 2.25 to 3.87 Hz | 3.18 to 4.97 Hz | 0.88 to 2.58 Hz | 5.10 to 6.26 Hz | lfp | extracted |
+| LFP high-pass corner, stretch goal (lfp_highpass_stretch) | at most 1 Hz | 4.34 Hz, missed | 3.87 Hz, missed | 4.97 Hz, missed | 2.58 Hz, missed | 6.26 Hz, missed | lfp | extracted |
+| AP high-pass corner (ap_highpass), range over the ends | 150 to 600 Hz | 303 to 338 Hz | 266 to 299 Hz | 348 to 386 Hz | 254 to 282 Hz | 364 to 407 Hz | ap | extracted |
+| AP low-pass corner (ap_lowpass), worst end | at least 5 kHz | 8.5 kHz | 7.8 kHz | 9.2 kHz | 7.7 kHz | 9.3 kHz | ap | extracted |
+| AP input noise, 300 Hz to 5 kHz, .noise estimate (ap_noise), worst end | at most 6 uVrms | 4.97 uVrms | 4.90 uVrms | 5.04 uVrms | 4.87 uVrms | 5.08 uVrms | ap | extracted |
+| AP input noise, stretch goal (ap_noise_stretch) | at most 4 uVrms | 4.97 uVrms, missed | 4.90 uVrms, missed | 5.04 uVrms, missed | 4.87 uVrms, missed | 5.08 uVrms, missed | ap | extracted |
+| CMRR at 1 kHz, worst of 30 samples (cmrr) | at least 50 dB | 66.5 dB | 64.2 dB | 65.3 dB | 66.1 dB | 64.0 dB | cmrr | extracted |
+| Differential phase margin, worst state (dm_stability) | at least 60 deg | 91.2 deg | 80.3 deg | 91.2 deg | 91.2 deg | 91.1 deg | loop | schematic |
+| Common-mode phase margin, worst state (cm_stability) | at least 60 deg | 71.0 deg | 77.9 deg | 68.2 deg | 74.2 deg | 65.7 deg | loop | schematic |
+| Start-up (startup) | at most 100 us | 29.8 us | 77.1 us | 57.6 us | 62.1 us | 65.0 us | startup | extracted |
+| Band change, LFP to AP (mode_change_to_ap) | at most 100 us | 7.0 us | 7.2 us | 7.8 us | 8.5 us | 23.6 us | startup | extracted |
+| Band change, AP to LFP (mode_change_to_lfp) | at most 100 us | 3.4 us | 1.5 us | 11.9 us | 0.2 us | 94.8 us | startup | extracted |
+| AP gain change at full scale (ap_swing_gain) | at most 1 dB | 0.01 dB | 0.04 dB | 0.07 dB | 0.08 dB | 0.08 dB | swing | extracted |
+| AP distortion at full scale (ap_swing_distortion) | at most 4% | 0.91% | 0.75% | 0.93% | 0.65% | 1.17% | swing | extracted |
+| Offset, mean of 30 samples (offset_mean) | −4 to 4 LSB | −0.30 LSB | 0.32 LSB | −0.84 LSB | 0.32 LSB | −1.19 LSB | offset | extracted |
+| Offset, sigma of 30 samples (offset_sigma) | at most 2 LSB | 0.75 LSB | 0.72 LSB | 0.74 LSB | 0.70 LSB | 0.91 LSB | offset | extracted |
+| Power, larger of the two bands (power) | at most 45 uW at tt | 34.7 uW | 28.5 uW, not judged | 42.8 uW, not judged | 31.7 uW, not judged | 43.4 uW, not judged | channel | extracted |
+| Code amplitude over ideal, code 2 (function_typical) | 0.9 to 1.1 at tt | 0.992 | 1.124, not judged | 0.871, not judged | 1.120, not judged | 0.880, not judged | channel | extracted |
+| Residual of the sine fit (function) | at most 2 LSB | 0.37 LSB | 0.49 LSB | 0.29 LSB | 0.44 LSB | 0.33 LSB | channel | extracted |
+| Step overshoot, LFP, worse of TRK high and low (lna_step_overshoot) | at most 8.8% | 0.000% | 0.002% | 0.000% | 0.002% | 0.000% | lna_step | extracted |
+| Step settling to 1% (lna_step_settling) | at most 74 us | 57.6 us | 67.7 us | 55.5 us | 69.0 us | 55.3 us | lna_step | extracted |
+| Step overshoot with SETTLE high (lna_settle_step_overshoot) | at most 8.8% | 0.001% | 0.251% | 0.060% | 0.001% | 0.043% | lna_step | extracted |
+| Step settling with SETTLE high (lna_settle_step_settling) | at most 3.1 us | 2.49 us | 2.04 us | 2.41 us | 2.91 us | 2.33 us | lna_step | extracted |
+| Full scale at the trim code (full_scale) | at least 5.0 mV | 5.18 mV, code 4 | 5.07 mV, code 6 | 5.25 mV, code 2 | 5.09 mV, code 6 | 5.20 mV, code 2 | trim | extracted |
 
 ### The drawn LNA core
 
@@ -71,9 +75,18 @@ bench's fixture. Resistance is not extracted and antennas are not checked.
 
 | Figure | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|---|
-{{CORE}}
+| Gain at 1 kHz in LFP, core and bias alone (lna_gain), range over the ends | 39 to 41 dB | 39.87 to 39.97 dB | 39.87 to 39.97 dB | 39.88 to 39.97 dB | 39.87 to 39.96 dB | 39.89 to 39.98 dB |
+| Coupling GP to OUTN, extracted C elements, C2 excluded | none; about 0.043 dB per fF | 9.66 fF | 9.66 fF | 9.66 fF | 9.66 fF | 9.66 fF |
+| Coupling GN to OUTP | none | 9.96 fF | 9.96 fF | 9.96 fF | 9.96 fF | 9.96 fF |
+| Coupling GP to OUTP | none | 0.14 fF | 0.14 fF | 0.14 fF | 0.14 fF | 0.14 fF |
+| Coupling GN to OUTN | none | 0.43 fF | 0.43 fF | 0.43 fF | 0.43 fF | 0.43 fF |
 
-{{CORE_TEXT}}
+The core measures 83,369 um² (lna.area_um2, from LVS) and its extraction holds
+4,622 fF of wiring capacitance (lna.wiring_fF), both from the CI sign-off run. Most of
+both the wiring figure and the GP-to-OUTN and GN-to-OUTP couplings is Magic's extra
+capacitance of about 10 fF between the plates of every MIM unit, which C1 and C2 carry in
+the same proportion, so the gain is 0.03 to 0.07 dB above the schematic's. The cross
+couplings (GP to OUTP, GN to OUTN) are the wiring alone. The design notes give the detail.
 
 ![LNA core layout](doc/plots/lna_layout.png)
 
