@@ -38,7 +38,7 @@ def response_plot():
     axis.set_ylim(0, 45)
     axis.grid(True, which="both", linewidth=0.3)
     axis.legend(loc="lower center")
-    axis.set_title("LNA at tt, 0 and 70 C, 1.62 and 1.98 V (schematic)", fontsize=9)
+    axis.set_title("LNA at tt, 0 and 70 C, 1.62 and 1.98 V (extracted core)", fontsize=9)
     figure.tight_layout()
     figure.savefig(PLOTS / "lna_response.png")
 
@@ -62,7 +62,7 @@ def channel_plot():
     axis.grid(True, linewidth=0.3)
     axis.legend(loc="lower left", fontsize=8)
     axis.set_title(f"Channel at tt, 4 mV at 1 kHz: amplitude ratio {fit.amplitude_ratio:.3f}, "
-                   f"residual {fit.residual_lsb:.2f} LSB (schematic)", fontsize=9)
+                   f"residual {fit.residual_lsb:.2f} LSB (extracted LNA core)", fontsize=9)
     figure.tight_layout()
     figure.savefig(PLOTS / "channel_codes.png")
 
