@@ -685,7 +685,7 @@ the last CI sign-off run. The figures of the extracted core are in The drawn LNA
 
 ## Closed-loop step of the LNA core
 
-The loop bench breaks the loops inside lna_loops, which the extracted core will not
+The loop bench breaks the loops inside lna_loops, which the extracted core does not
 contain, so the lna_step bench steps the closed loop of the cell lna itself. It holds lna
 and the bias as the loop bench does, with the electrode model, in the LFP band. The load
 is the loop bench's track-and-hold with its bottom plates at VDD. The benches built on the
@@ -758,9 +758,10 @@ user time on one thread.
   those margins, with a settling time of 105 us, and 101% and 17 us with SETTLE high.
   With 60 pF the margins were 73 and 23 deg, the normal step overshot by 0.6% and the
   SETTLE step by 210%.
-- No run was made on an extracted layout, because the core is not drawn yet. The
-  extraction lowers the crossover through its added capacitance, and the settling rows
-  then show it against the schematic's crossover.
+- The first runs above were made before the core was drawn. In the CI sign-off run on
+  the extracted core, settle_us is 55.3 to 69.0 us (limit 74 us, sf_cold the highest) and
+  settle_settle_us 2.04 to 2.91 us (limit 3.1 us), with overshoot under 0.3% in both
+  states: the extraction lowers the crossover a little, as expected, and every row holds.
 
 ### Failures met
 
