@@ -202,17 +202,16 @@ class Mos:
 # A row of tap contacts: p+ in the substrate or a p-well, n+ in an n-well.
 
 def tap(c, x0, y0, x1, y1, kind):
-    tap_li(c, x0, y0, x1, y1, kind)
-    horizontal = (x1 - x0) >= (y1 - y0)
-    length = (x1 - x0) if horizontal else (y1 - y0)
-    span = (max(1, int((length - 0.24 - 0.17) / 0.34) + 1) - 1) * 0.34
+    cx, cy, span, horizontal = tap_li(c, x0, y0, x1, y1, kind)
     mspan = int(span / 0.36) * 0.36
-    cx, cy = (x0 + x1) / 2, (y0 + y1) / 2
     cuts_along(c, MCON, cx, cy, mspan, 0.36, horizontal)
-    if horizontal:
-        c.box(MET1, cx - mspan / 2 - 0.145, cy - 0.115, cx + mspan / 2 + 0.145, cy + 0.115)
-    else:
-        c.box(MET1, cx - 0.115, cy - mspan / 2 - 0.145, cx + 0.115, cy + mspan / 2 + 0.145)
+    along(c, MET1, cx, cy, mspan / 2 + 0.145, 0.115, horizontal)
+
+
+def along(c, layer, cx, cy, half_length, half_width, horizontal):
+    """A box centred on (cx, cy), long in x or in y."""
+    hx, hy = (half_length, half_width) if horizontal else (half_width, half_length)
+    c.box(layer, cx - hx, cy - hy, cx + hx, cy + hy)
 
 
 def cuts_along(c, layer, cx, cy, span, pitch, horizontal):
@@ -290,10 +289,8 @@ def tap_li(c, x0, y0, x1, y1, kind):
     span = (max(1, int((length - 0.24 - 0.17) / 0.34) + 1) - 1) * 0.34
     cx, cy = (x0 + x1) / 2, (y0 + y1) / 2
     cuts_along(c, LICON, cx, cy, span, 0.34, horizontal)
-    if horizontal:
-        c.box(LI, cx - span / 2 - 0.165, cy - 0.085, cx + span / 2 + 0.165, cy + 0.085)
-    else:
-        c.box(LI, cx - 0.085, cy - span / 2 - 0.165, cx + 0.085, cy + span / 2 + 0.165)
+    along(c, LI, cx, cy, span / 2 + 0.165, 0.085, horizontal)
+    return cx, cy, span, horizontal
 
 
 class Row:
