@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Draws the LNA core (cell lna of spice/lna.spice) on the kit's layers into build/gds/lna.gds."""
 
 import os
 import sys

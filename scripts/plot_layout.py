@@ -1,5 +1,3 @@
-"""Renders build/gds/lna.gds to doc/plots/lna_layout.png with the kit's layer colours."""
-
 import os
 import sys
 
