@@ -86,7 +86,7 @@ blocks: cosim
 # signed-off corners leave out. Run by hand, and recorded in the design notes.
 CROSSING_BENCHES := $(BLOCK_BENCHES) lfp ap loop startup swing channel
 
-crossings: cosim
+crossings: cosim gds
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --out $(BUILD)/signoff/crossings
 
 # Reset test on the RTL and on the gate netlist, printed as figures for sign-off.
