@@ -106,9 +106,9 @@ def wire(c, layer, points, width):
 
 # TRANSISTOR
 # Fingers run along y with their gates along x. Source and drain strips carry a column of
-# diffusion contacts, li1 and mcons, and a met1 strip that runs from `low` to `high` so
-# that the strip can meet a net's track above or below the device. Gates join in a poly
-# bar above (gate_side 'top') or below, contacted at the bar's ends on li1 and met1.
+# diffusion contacts, li1 and mcons, and a met1 strip over the diffusion, from whose end
+# a drop reaches a net's track above or below the device. Gates join in a poly bar above
+# ('top') or below, contacted at the bar's ends on li1 and met1.
 
 SD = 0.45          # source or drain strip between gates: licon 0.17 with 0.14 to each gate
 END = 0.45         # diffusion beyond the outer gates
@@ -117,8 +117,7 @@ BAR = 0.4
 
 
 class Mos:
-    def __init__(self, c, x, y, w, l, fingers, kind, gates="top", strip_low=None, strip_high=None,
-                 gate_ends=("left", "right"), dummies=()):
+    def __init__(self, c, x, y, w, l, fingers, kind, gates="top", gate_ends=("left", "right"), dummies=()):
         self.c, self.x, self.y, self.w, self.l = c, x, y, w, l
         self.fingers = fingers
         self.pitch = l + SD
@@ -134,8 +133,6 @@ class Mos:
         c.box(implant, x - 0.125, y - 0.125, x + self.width + 0.125, y + w + 0.125)
 
         # SOURCE AND DRAIN STRIPS
-        low = y if strip_low is None else strip_low
-        high = y + w if strip_high is None else strip_high
         centres = [x + END / 2 + 0.03] + [x + END + (i + 1) * l + i * SD + SD / 2 for i in range(fingers - 1)]
         centres.append(x + self.width - END / 2 - 0.03)
         count = max(1, int((w - 0.12 - 0.17) / 0.34) + 1)
@@ -150,8 +147,8 @@ class Mos:
             for k in range(mcount):
                 cy = y + w / 2 - mspan / 2 + k * 0.36
                 c.box(MCON, cx - 0.085, cy - 0.085, cx + 0.085, cy + 0.085)
-            c.box(MET1, cx - 0.145, min(low, y + w / 2 - mspan / 2 - 0.115), cx + 0.145,
-                  max(high, y + w / 2 + mspan / 2 + 0.115))
+            c.box(MET1, cx - 0.145, min(y, y + w / 2 - mspan / 2 - 0.115), cx + 0.145,
+                  max(y + w, y + w / 2 + mspan / 2 + 0.115))
             self.strips.append(cx)
 
         # GATES
@@ -298,24 +295,18 @@ class Row:
     def __init__(self, c, x, y, kind, gap=1.6):
         self.c, self.cursor, self.y, self.kind, self.gap = c, x, y, kind, gap
         self.up, self.down = [], []
-        self.left = x
 
-    def add(self, w, l, strips, gate, gate_side="bottom", directions=None, gates=None, dummies=(),
-            gate_ends=("left",), shift=0.0):
+    def add(self, w, l, strips, gate, gate_side, directions):
         """strips: net of each strip; directions: 'up' or 'down' for each; gate: net of the bar."""
-        x = self.cursor + 0.8 + shift
-        fingers = len(strips) - 1
-        m = Mos(self.c, x, self.y, w, l, fingers, self.kind, gates=gates or gate_side,
-                gate_ends=gate_ends, dummies=dummies)
+        x = self.cursor + 0.8
+        m = Mos(self.c, x, self.y, w, l, len(strips) - 1, self.kind, gates=gate_side, gate_ends=("left",))
         top, bottom = self.y + w, self.y
-        for net, sx, direction in zip(strips, m.strips, directions or ["down"] * len(strips)):
+        for net, sx, direction in zip(strips, m.strips, directions):
             (self.up if direction == "up" else self.down).append((net, sx, top if direction == "up" else bottom))
         for side, pins in m.gate_pins.items():
-            name = gate[side] if isinstance(gate, dict) else gate
             for px, py in pins:
-                (self.up if side == "top" else self.down).append((name, px, py))
+                (self.up if side == "top" else self.down).append((gate, px, py))
         self.cursor = x + m.width + 0.8 + self.gap
-        m.pins = (x, self.y)
         return m
 
 
@@ -334,11 +325,11 @@ def draw_ota(layout):
     # one centroid, with the PB diode xpb and the NC feeder xpn at the ends of the same
     # diffusion, since every finger there has its gate on PB.
     prow = Row(c, 0, 0, "p")
-    xcn = prow.add(2, 1, ["OUTN", "FN"], {"top": "PC"}, "top", ["up", "up"])
-    xpc = prow.add(0.42, 8, ["PC", "VDD"], {"top": "PC"}, "top", ["up", "down"])
+    xcn = prow.add(2, 1, ["OUTN", "FN"], "PC", "top", ["up", "up"])
+    xpc = prow.add(0.42, 8, ["PC", "VDD"], "PC", "top", ["up", "down"])
     fold = prow.add(2, 16, ["PB", "VDD", "FP", "VDD", "FN", "VDD", "FN", "VDD", "FP", "VDD", "NC"], "PB", "bottom",
                     ["up", "down", "up", "down", "up", "down", "up", "down", "up", "down", "up"])
-    xcp = prow.add(2, 1, ["FP", "OUTP"], {"top": "PC"}, "top", ["up", "up"])
+    xcp = prow.add(2, 1, ["FP", "OUTP"], "PC", "top", ["up", "up"])
     width = prow.cursor
     prow.down = [p for p in prow.down if p[0] != "PB"]
 
@@ -431,7 +422,7 @@ def draw_ota(layout):
                  "CMC": (0.3, height_a["CMC"]), "IBIAS": (0.3, height_a["IBIAS"])})
     wire(c, MET2, [(0, height_a["OUTN"]), (min(p[1] for p in prow.up + nrow.down if p[0] == "OUTN"), height_a["OUTN"])], TRACK)
     wire(c, MET2, [(width, height_a["OUTP"]), (max(p[1] for p in prow.up + nrow.down if p[0] == "OUTP"), height_a["OUTP"])], TRACK)
-    c.width, c.height = width, s1 + 0.45
+    c.width = width
     return c, pins
 
 

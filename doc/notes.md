@@ -865,8 +865,8 @@ Failures met while drawing, each with its fix:
   the flat extraction, where x1/n becomes x1_n. They use the extracted names. The crossings
   configuration (benches/crossings.toml) still held the LNA on its schematic, where those
   names do not exist, so it now gives lna the same layout key; lfp at ss_hot_low runs on
-  the extracted core (39.89 dB at 1 kHz, 0 C). The crossings table below the corners was
-  run on the schematic before the core was drawn.
+  the extracted core (39.89 dB at 1 kHz, 0 C). The table in Crossings was run on the
+  schematic before the core was drawn.
 - Start-up failed at fs_hot on the first extracted run, 128 us against the limit of 100
   us (CI, before this fix). The VTUNE and SETTLE lines ran side by side across the OTA,
   0.3 um apart, with 14.5 fF between them. In LFP mode VTUNE is the node of the 60-unit
