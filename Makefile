@@ -8,9 +8,9 @@ BUILD := build
 RTL := rtl/controller.sv
 BENCHES := controller_tb controller_reset_tb controller_reset_tb_gates
 
-.PHONY: all cosim gds test typical blocks crossings plots reset-bench clean
+.PHONY: all cosim gds test typical blocks crossings plots reset-bench logic-bench clean
 
-all: cosim gds $(BENCHES:%=$(BUILD)/%.vvp)
+all: cosim gds $(BENCHES:%=$(BUILD)/%.vvp) $(BUILD)/channel_logic_tb.vvp
 
 # LAYOUT
 # The LNA core, drawn by its script; the GDS is never committed.
@@ -43,6 +43,9 @@ $(BUILD)/controller_reset_tb_gates.vvp: tests/logic/controller_reset_tb.sv $(BUI
 
 $(BUILD)/%.vvp: tests/logic/%.sv $(RTL) | $(BUILD)
 	$(IVERILOG) -g2012 -Wall -s $* -o $@ $^
+
+$(BUILD)/channel_logic_tb.vvp: $(RTL) model/channel_model.sv tests/logic/channel_logic_tb.sv | $(BUILD)
+	$(IVERILOG) -g2012 -Wall -s channel_logic_tb -o $@ $^
 
 $(BUILD):
 	mkdir -p $@
@@ -93,6 +96,10 @@ crossings: cosim gds
 reset-bench: $(BUILD)/controller_reset_tb.vvp $(BUILD)/controller_reset_tb_gates.vvp
 	@$(VVP) -n $(BUILD)/controller_reset_tb.vvp
 	@$(VVP) -n $(BUILD)/controller_reset_tb_gates.vvp
+
+# The controller around the channel model, on a nominal parameter file of its own.
+logic-bench: $(BUILD)/channel_logic_tb.vvp
+	@$(VVP) -n $< +params=tests/cases/logic_params.txt
 
 clean:
 	rm -f $(BUILD)/*.vvp $(BUILD)/controller_gates.v

@@ -880,3 +880,72 @@ Failures met while drawing, each with its fix:
   gate (6 fF in all, 2.8 fF of it to VDD, where the gate line crosses the deep n-well's
   ring). The row is met, with 5% margin at that corner.
 
+
+## The logic bench around the model
+
+The logic bench (tests/logic/channel_logic_tb.sv, `make logic-bench`, sign-off bench
+logic) runs the controller inside the channel model with tests/cases/logic_params.txt, a
+test input with nominal values, no noise or offsets, a comparator delay of 90 ns and
+high-pass corners of 1 uHz, so that a DC input converts. The bench reads the same file and
+works out, for every input, the ramp clock in which COMP must fall and the code that
+follows. Each checked input sits at the centre of its code's part of a clock, so the
+expected code is never in doubt.
+
+We check the outputs three times a clock against the frame table, SETTLE and VALID, and
+the data that VALID presents. RAMP must fall at the third clock after the fall of COMP
+that the model gives, and DATA must carry the code of that fall. For each checked frame
+COMP must also fall in the ramp clock that the input asks for, and DATA must be that code.
+The run covers:
+
+- reset at power-up in LFP mode, and a reset in the middle of a ramp followed by a run
+  in AP mode, with the outputs checked during reset and after its release;
+- every code from 0 to 255 in LFP mode upwards and in AP mode downwards, a positive
+  input beyond full scale (code 255, COMP never falls) and a negative one (code 0, COMP
+  low before the ramp);
+- MODE changes in both directions, in the middle of a frame, at the last clock that its
+  frame sees, and twice in a row with the second change while SETTLE is high.
+
+The Dawrel channel architecture (Signal chain) says that VALID stays low until the first
+frame that starts after SETTLE falls. The controller reads that frame as the first one
+whose start comes after the fall, so the frame that starts with the fall gives no code. After reset the first VALID carries the
+code of frame 2, at clock 2 of frame 3, and the bench holds it to that rule.
+
+A run takes about 10 s, so the bench is not part of `make test`. The tests of its inputs
+(tests/test_logic_bench.py) are: no parameter file, a file that does not exist or a
+garbled one stops the run with a non-zero exit, and so does a file with noise, which
+prints `failures = 1`.
+
+### Failures met
+
+- COMP fell in the ramp's first clock in every frame, so every code read 0 (1040
+  failures, two for each checked frame whose code is not 0). The model
+  plans each change of COMP in an automatic task that forks a waiting process, and the
+  process reads the task's own plan number and level after its delay. Under Icarus 13 a
+  process forked by one call of an automatic task sees the variables of the next call.
+  The model plans twice at a clock edge, once for the edge and once for the controller's
+  new outputs, so the first plan fires after the comparator's delay with the level of the
+  second. At the ramp's first edge that is a fall 90 ns later. A short case shows the
+  same: two calls of a task that forks `#(wait) if (plan == this_plan) out = level`, with
+  waits of 90 and 500 ns, change `out` at 90 ns. This is open. The model has to keep its
+  plan where a later call cannot overwrite it, and the logic bench stays pending.
+- The positive input beyond full scale was first followed by the negative one. The LNA
+  output was already negative when the next frame started to track, so COMP fell in its
+  clock 0, inside the two clocks that the controller still watches. The code was 255 as
+  it should be, but the frame was not a case without a trip. The input above full scale
+  is now followed by a positive one.
+
+### Results
+
+| Run | Model | failures | checks | codes checked |
+|---|---|---|---|---|
+| `signoff sim signoff/dawrel.toml logic` | as committed | 1040 | 547651 | 524 |
+| the same, on a scratch copy | its COMP plan kept in module variables | 0 | 547651 | 524 |
+| the same copy with count_from_ramp_start applied | as above | 529792 | 547651 | 524 |
+
+All three are model runs. The copy differed from the project only in the model, which
+kept the time and level of the last plan outside the task, and no such change is in the
+project. On that copy the bench also failed each of these changes to the controller:
+VALID allowed in the frame that starts with SETTLE's fall (4800 failures), no extension of
+SETTLE after a MODE change in the middle of a frame (3999), RAMP not stopped at the trip
+(213840), DATA and VALID at clock 3 (3854), and MODE changes ignored (10758). The fault
+check of `signoff run` was not run.
