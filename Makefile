@@ -8,7 +8,7 @@ BUILD := build
 RTL := rtl/controller.sv
 BENCHES := controller_tb controller_reset_tb controller_reset_tb_gates
 
-.PHONY: all cosim gds test typical blocks crossings plots reset-bench clean
+.PHONY: all cosim gds test typical blocks crossings plots reset-bench flow-bench clean
 
 all: cosim gds $(BENCHES:%=$(BUILD)/%.vvp)
 
@@ -93,6 +93,12 @@ crossings: cosim gds
 reset-bench: $(BUILD)/controller_reset_tb.vvp $(BUILD)/controller_reset_tb_gates.vvp
 	@$(VVP) -n $(BUILD)/controller_reset_tb.vvp
 	@$(VVP) -n $(BUILD)/controller_reset_tb_gates.vvp
+
+# STOCK FLOW
+# The controller through OpenROAD-flow-scripts at 6.4 MHz, in build/flow, printed as
+# figures for sign-off. FLOW_CORES sets the flow's threads (2 by default).
+flow-bench:
+	@bash flow/run.sh
 
 clean:
 	rm -f $(BUILD)/*.vvp $(BUILD)/controller_gates.v
