@@ -101,12 +101,14 @@ make test       # the controller's Icarus benches, the measurement tests and a c
 
 `make gds` draws the LNA core, `make blocks` runs each block's own bench at the five corners, `make crossings` runs the
 block benches and the shortest channel benches once at the four crossings that the corners
-leave out, and `make plots` redraws the plots below. CI runs `.ci/run`, which builds from source, runs `make test`, prints
+leave out, `make flow-bench` takes the controller through the stock OpenROAD flow and prints its
+violations, slack and power, and `make plots` redraws the plots below. CI runs `.ci/run`, which builds from source, runs `make test`, prints
 signoff/pending and signs off every configuration in signoff/.
 
 The project needs ngspice 45 with XSPICE, Verilator, Icarus Verilog, Yosys, Python 3 with
 numpy, pytest and the klayout module, Magic and Netgen (which `signoff` runs for DRC, LVS
-and extraction), the SKY130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off
+and extraction), OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` and KLayout for
+the controller's flow, the SKY130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off
 tool. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPEN means
 that everything that failed is listed in signoff/pending.
 
@@ -124,8 +126,9 @@ LNA core, and draws the core's layout.
 | layout/ | lna.py, the script that draws the LNA core |
 | spice/ | One block a file: ota, cmfb, pseudores, lna, bias, track_hold, ramp, comparator, and afe, the analog top |
 | rtl/ | The controller and its co-simulation wrapper |
+| flow/ | The controller's configuration, constraints and scripts for the stock OpenROAD flow |
 | benches/ | ngspice decks of the sign-off rows, the trim bench, and the crossings configuration; benches/blocks holds the block benches |
-| measure/ | The sine fit of the channel bench, the full-scale trim search and the extracted coupling of the LNA core |
+| measure/ | The sine fit of the channel bench, the full-scale trim search, the extracted coupling of the LNA core and the figures of the controller's flow |
 | signoff/ | The sign-off configurations of the channel and of the drawn LNA core, the locked limits and the pending list |
 | doc/ | Datasheet, design review, design notes and plots |
 | tests/ | Logic benches, measurement tests, planted faults |

@@ -880,3 +880,61 @@ Failures met while drawing, each with its fix:
   gate (6 fF in all, 2.8 fF of it to VDD, where the gate line crosses the deep n-well's
   ring). The row is met, with 5% margin at that corner.
 
+
+## The controller in the stock flow
+
+`make flow-bench` takes rtl/controller.sv through OpenROAD-flow-scripts on sky130hd at
+6.4 MHz, in build/flow, and then times the routed result one corner at a time. The flow
+loads the slow view (ss_100C_1v60) and the fast view (ff_n40C_1v95) together, so that its
+repairs see both, and it repairs hold with 0.1 ns to spare. The kit has no view at the top
+of the supply, so the fast corner is at 1.95 V, not 1.98 V. After the flow, one openroad
+session for each corner reads 6_final.odb with that corner's Liberty and the flow's own
+extraction (6_final.spef), derates every delay by 5% early and late, and writes the
+reports that measure/flow_figures.py reads.
+
+Ports that are timed against the clock get a fifth of the period on the far side. RST_N,
+MODE and COMP are asynchronous and meet two flip-flops first, so they have a max delay of
+the same 31.25 ns and no hold check.
+
+The violations figure adds up the router's DRC markers on the final layout (its checker
+run again on 6_final.odb), the flow's KLayout DRC markers on 6_final.gds, the nets that
+break the antenna rule, and the pins over a slew, capacitance or fanout limit at each of
+the two corners. Power is taken at tt_025C_1v80 with the inputs toggling 0.1 times a
+clock period at a duty of 0.5, which OpenSTA carries through the logic.
+
+### Results
+
+From `signoff sim signoff/dawrel.toml flow`, on the routed layout with the flow's
+extracted parasitics. A second run gave the same figures.
+
+| Figure | Value | Row |
+|---|---|---|
+| violations | 0 | flow_violations |
+| slack_slow_ns | 0.157 (hold; setup 30.66) | flow_slack_slow |
+| slack_fast_ns | 0.112 (hold; setup 31.07) | flow_slack_fast |
+| power_uw | 21.2 | logic_power (stretch) |
+
+The setup figure is set by the 31.25 ns bound on the asynchronous inputs. The longest
+register path at the slow corner takes 5.9 ns, with 150.6 ns of slack. The flow found no
+hold miss to repair.
+The layout holds 42 flip-flops and 685 instances, 420 of them fill and 67 taps, on a die
+73.5 um square. Of the power, the clock network takes 9.9 uW and the flip-flops 11.1 uW,
+mostly at their clock pins, so the figure hardly depends on the assumed input activity.
+
+Not run: an LVS of the controller, a simulation of the routed netlist, power from a
+recorded activity, and timing at the typical corner.
+
+### Failures met
+
+- The first run counted no fanout violation because Liberty sets no fanout limit. Timed
+  with a limit of 10, nine pins were over it and one buffer drove 23 loads. The SDC now
+  sets a limit of 16, and the flow's repair splits those nets.
+- The first run left COMP and MODE's first flip-flops as unconstrained endpoints, and
+  three inputs without an input delay, because the asynchronous inputs had only a max
+  delay. They now have an input delay of zero, and the max delay still replaces the setup
+  check.
+- Synthesis ties the D input of the reset synchroniser's first stage high with a
+  sky130_fd_sc_hd__conb_1, and that cell can break npc.2 when it is placed against some
+  cells. The first layout passed the flow's KLayout DRC without any change, but the tie
+  cell is now padded by one site on each side before every legalisation
+  (flow/tie_padding.tcl), and the KLayout markers count towards the violations figure.
