@@ -8,7 +8,7 @@ BUILD := build
 RTL := rtl/controller.sv
 BENCHES := controller_tb controller_reset_tb controller_reset_tb_gates
 
-.PHONY: all cosim gds test typical blocks crossings plots reset-bench logic-bench clean
+.PHONY: all cosim gds test typical blocks crossings plots reset-bench logic-bench flow-bench clean
 
 all: cosim gds $(BENCHES:%=$(BUILD)/%.vvp) $(BUILD)/channel_logic_tb.vvp
 
@@ -100,6 +100,12 @@ reset-bench: $(BUILD)/controller_reset_tb.vvp $(BUILD)/controller_reset_tb_gates
 # The controller around the channel model, on a nominal parameter file of its own.
 logic-bench: $(BUILD)/channel_logic_tb.vvp
 	@$(VVP) -n $< +params=tests/cases/logic_params.txt
+
+# STOCK FLOW
+# The controller through OpenROAD-flow-scripts at 6.4 MHz, in build/flow, printed as
+# figures for sign-off. FLOW_CORES sets the flow's threads (2 by default).
+flow-bench:
+	@bash flow/run.sh
 
 clean:
 	rm -f $(BUILD)/*.vvp $(BUILD)/controller_gates.v
