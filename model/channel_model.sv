@@ -150,13 +150,14 @@ module channel_model (
   // keeps that value plus the switches' pedestal from the hold edge. It is then piecewise
   // linear: it rises while HOLDN falls during STEP and falls with HOLDP during RAMP, and
   // the bottom plates return to VDD while RST is high. At every change the next crossing
-  // of the comparator's offset is found in closed form, and COMP follows it after the
-  // comparator's delay. A later change cancels a crossing not yet reached.
+  // of the comparator's offset is found in closed form. A later change cancels a crossing
+  // not yet reached.
   real     difference = 0.0;
   real     slope = 0.0;  // V/ns
   realtime since = 0;
   logic    tracking = 1'b1;
-  int      plan = 0;  // numbers each planned change of COMP
+  logic    decision = 1'b1;  // COMP before the comparator's delay
+  int      plan = 0;  // numbers each planned crossing
 
   task automatic replan();
     real wait_ns;
@@ -166,23 +167,27 @@ module channel_model (
     plan++;
     this_plan = plan;
     if (difference > cmp_offset_v && slope < 0) begin
-      wait_ns = (difference - cmp_offset_v) / -slope + cmp_delay_ns;
+      wait_ns = (difference - cmp_offset_v) / -slope;
       level = 1'b0;
     end else if (difference <= cmp_offset_v && slope > 0) begin
-      wait_ns = (cmp_offset_v - difference) / slope + cmp_delay_ns;
+      wait_ns = (cmp_offset_v - difference) / slope;
       level = 1'b1;
     end else begin
-      wait_ns = cmp_delay_ns;
+      wait_ns = 0.0;
       level = difference > cmp_offset_v;
     end
 
     fork
       begin
         #(wait_ns);
-        if (plan == this_plan) comp = level;
+        if (plan == this_plan) decision = level;
       end
     join_none
   endtask
+
+  // COMP follows the decision through a transport delay, kept out of the plan because the
+  // block below replans at every clock edge and would cancel any change delayed past it.
+  always @(decision) comp <= #(cmp_delay_ns) decision;
 
   // The controller's outputs change in the same time step as the clock edge, after it,
   // so this block runs once for the edge and again for the new control levels.

@@ -40,6 +40,8 @@ module channel_model_tb;
   channel_model dut (.*);
 
   // INPUT
+  // The input is zero until SETTLE falls. SETTLE sets the high-pass state to the input, so
+  // an offset applied earlier would never reach the codes, even with a tiny corner.
   realtime start = -1;
 
   always @(negedge settle) if (start < 0) start = $realtime;
@@ -50,7 +52,7 @@ module channel_model_tb;
       t = ($realtime - start) * 1e-9;
       vin = offset + slope * t + amplitude * $sin(2.0 * Pi * frequency * t);
     end else begin
-      vin = offset;
+      vin = 0.0;
     end
   end
 
