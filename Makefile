@@ -8,9 +8,9 @@ BUILD := build
 RTL := rtl/controller.sv
 BENCHES := controller_tb controller_reset_tb controller_reset_tb_gates
 
-.PHONY: all cosim gds test typical blocks crossings plots reset-bench clean
+.PHONY: all cosim gds model test typical blocks crossings plots reset-bench model-spectrum model-transfer clean
 
-all: cosim gds $(BENCHES:%=$(BUILD)/%.vvp)
+all: cosim gds model $(BENCHES:%=$(BUILD)/%.vvp)
 
 # LAYOUT
 # The LNA core, drawn by its script; the GDS is never committed.
@@ -46,6 +46,32 @@ $(BUILD)/%.vvp: tests/logic/%.sv $(RTL) | $(BUILD)
 
 $(BUILD):
 	mkdir -p $@
+
+# CHANNEL MODEL
+# The real-number model around the controller, with its stimulus top. The model bench
+# compiles its own copy in its run folder.
+MODEL := $(BUILD)/model/channel_model.vvp
+
+model: $(MODEL)
+
+$(MODEL): $(RTL) model/channel_model.sv model/channel_model_tb.sv
+	mkdir -p $(BUILD)/model
+	$(IVERILOG) -g2012 -Wall -s channel_model_tb -o $@ $^
+
+# LONG RECORDS ON THE MODEL
+# Too long for CI. Each takes the parameters of a fresh model run at tt and is recorded in
+# the design notes.
+MODEL_RUN := $(BUILD)/signoff/dawrel.sim.model/spec/model/tt
+
+model-spectrum: model
+	signoff sim signoff/dawrel.toml model --corner tt
+	$(PYTHON) scripts/model_records.py spectrum $(MODEL_RUN)/model_params.txt --model $(MODEL) \
+		--out $(BUILD)/model/spectrum --plot doc/plots/model_spectrum.png --corner tt
+
+model-transfer: model
+	signoff sim signoff/dawrel.toml model --corner tt
+	$(PYTHON) scripts/model_records.py transfer $(MODEL_RUN)/model_params.txt --model $(MODEL) \
+		--out $(BUILD)/model/transfer
 
 # TESTS
 test: all
@@ -95,4 +121,4 @@ reset-bench: $(BUILD)/controller_reset_tb.vvp $(BUILD)/controller_reset_tb_gates
 	@$(VVP) -n $(BUILD)/controller_reset_tb_gates.vvp
 
 clean:
-	rm -f $(BUILD)/*.vvp $(BUILD)/controller_gates.v
+	rm -f $(BUILD)/*.vvp $(BUILD)/controller_gates.v $(MODEL)

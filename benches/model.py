@@ -1,0 +1,528 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "measure"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+from sndr import SndrError, fit_sine, read_codes, select  # noqa: E402
+from trim import ERRORS, expand  # noqa: E402
+
+LFP_DECK = ROOT / "benches" / "lfp.sp"
+AP_DECK = ROOT / "benches" / "ap.sp"
+AFE = ROOT / "spice" / "afe.spice"
+MODEL_SOURCES = [ROOT / "rtl" / "controller.sv", ROOT / "model" / "channel_model.sv",
+                 ROOT / "model" / "channel_model_tb.sv"]
+
+# FRAME
+CLOCK = 156.25e-9
+FRAME_CLOCKS = 320
+HOLD, STEP_START, STEP_END, RAMP_START = 28, 30, 62, 64
+EDGE = 2e-9
+
+# CONVERTER RUN
+# Two frames, the first at +0.3 V and the second at -0.3 V between the LNA outputs, which
+# trip near counts 205 and 51. The run ends 72 clocks into the second ramp, past that trip
+# at every corner.
+INPUTS_V = (0.3, -0.3)
+RUN_CLOCKS = FRAME_CLOCKS + RAMP_START + 72
+SOURCE_OHMS, LOAD_F = "20k", "5p"  # the LNA output and its load capacitor
+FIT_START = 6  # ramp clocks before the line fit starts
+FIT_GUARD = 4  # clocks between the fit's end and the trip
+CMP_SWEEP_V, CMP_COARSE_V, CMP_FINE_V = 0.03, 2e-3, 0.1e-3
+
+# NOISE BAND
+NOISE_LOW_HZ, NOISE_HIGH_HZ = 300.0, 5000.0
+
+# MODEL RUNS
+GAIN_AMPLITUDE_V = 4e-3
+GAIN_FREQUENCY = 1e3
+GAIN_FRAMES = 24
+GAIN_AFTER = 200e-6  # the low-pass start-up has decayed by e^-11
+SNDR_CODES = 256
+SNDR_CYCLES = 13  # coprime to 256, so every code falls at its own phase of the sine
+SNDR_SKIP_FRAMES = 100  # 5 ms, nine time constants of a 290 Hz high-pass
+SNDR_AFTER = SNDR_SKIP_FRAMES * FRAME_CLOCKS * CLOCK
+SNDR_CODE_AMPLITUDE = 0.9 * 128
+SEED = 1
+PARAMETERS = ["lfp_gain", "lfp_hp_hz", "lfp_lp_hz", "ap_gain", "ap_hp_hz", "ap_lp_hz", "noise_v_per_rthz",
+              "lna_offset_v", "th_gain", "th_offset_v", "step_slope_v_per_us", "ramp_slope_v_per_us",
+              "cmp_offset_v", "cmp_delay_ns"]
+FIGURE = re.compile(r"(?m)^(\w+) = (\S+)\s*$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# DECKS
+def circuit(deck):
+    """The lines of a bench deck outside its control block, includes written out."""
+    lines, control = [], False
+    for line in expand(deck):
+        word = line.split()[0].lower() if line.split() else ""
+        control = word == ".control" or control and word != ".endc"
+        if not (control or word in (".endc", ".end")):
+            lines.append(line)
+    return lines
+
+
+def deck(title, header, netlist, lines, control):
+    return "\n".join([title, f".include {header}", f".include {netlist}", *lines,
+                      ".control", "set num_threads=1", *control, ".endc", ".end", ""])
+
+
+def lna_deck(band, header, netlist):
+    """lfp.sp or ap.sp with a control block that writes the response, and the output noise in AP."""
+    source = LFP_DECK if band == "lfp" else AP_DECK
+    start = "0.01" if band == "lfp" else "1"
+    control = [
+        "op",
+        "let output_offset_v = v(xafe.outp) - v(xafe.outn)",
+        f'echo "{band}_output_offset_v = $&output_offset_v"',
+        f"ac dec 20 {start} 1meg",
+        "let gain = db(v(xafe.outp) - v(xafe.outn))",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata {band}_ac.txt gain",
+    ]
+    if band == "ap":
+        control += [
+            f"noise v(xafe.outp, xafe.outn) vsp dec 20 {NOISE_LOW_HZ:g} {NOISE_HIGH_HZ:g}",
+            "setplot noise2",
+            'echo "ap_output_noise_vrms = $&onoise_total"',
+        ]
+    return deck(f"{band} band of the lna for the channel model", header, netlist, circuit(source), control)
+
+
+def pwl(intervals, end):
+    """A control line high over each (start, stop) interval in seconds, with EDGE-long edges."""
+    points, level = [(0.0, "0")], "0"
+    for start, stop in intervals:
+        if start <= 0:
+            points, level = [(0.0, "{vdd}")], "{vdd}"
+        else:
+            points += [(start, "0"), (start + EDGE, "{vdd}")]
+        if stop < end:
+            points += [(stop, "{vdd}"), (stop + EDGE, "0")]
+    return "pwl(" + " ".join(f"{time:.6g} {value}" for time, value in points) + ")"
+
+
+def frame_lines(frames, end):
+    starts = [frame * FRAME_CLOCKS * CLOCK for frame in range(frames)]
+    windows = {
+        "trk": (0, HOLD),
+        "rst": (0, STEP_START),
+        "step": (STEP_START, STEP_END),
+        "ramp": (RAMP_START, FRAME_CLOCKS),
+    }
+    return [f"v{name} {name} 0 {pwl([(start + first * CLOCK, start + last * CLOCK) for start in starts], end)}"
+            for name, (first, last) in windows.items()]
+
+
+def bias_lines():
+    return [
+        "* SUPPLY, REFERENCE AND BIAS",
+        "* IB_LNA, VCM and VTUNE are left open, because the converter takes none of them.",
+        "vdd vdd 0 {vdd}",
+        "iref vdd iref 1u",
+        "vtrim0 fs_trim0 0 0",
+        "vtrim1 fs_trim1 0 {vdd}",
+        "vtrim2 fs_trim2 0 0",
+        "vmode mode 0 0",
+        "xbm vdd 0 mode mode_b ctlbuf",
+        "xbias vdd 0 iref mode_b fs_trim0 fs_trim1 fs_trim2 vcm vtune ib_lna ib_cmp ib_ramp bias",
+        "cwc comp 0 40f  $ controller input bridge and wire",
+    ]
+
+
+def converter_deck(header, netlist):
+    end = RUN_CLOCKS * CLOCK
+    switch = FRAME_CLOCKS * CLOCK
+    first, second = INPUTS_V
+    lines = expand(AFE, title=False) + bias_lines() + [
+        "",
+        "* LNA OUTPUTS",
+        f"vsrc_p src_p 0 pwl(0 {{vdd/2{first / 2:+g}}} {switch:.6g} {{vdd/2{first / 2:+g}}} "
+        f"{switch + EDGE:.6g} {{vdd/2{second / 2:+g}}})",
+        f"vsrc_n src_n 0 pwl(0 {{vdd/2{-first / 2:+g}}} {switch:.6g} {{vdd/2{-first / 2:+g}}} "
+        f"{switch + EDGE:.6g} {{vdd/2{-second / 2:+g}}})",
+        f"rsrc_p src_p outp {SOURCE_OHMS}",
+        f"rsrc_n src_n outn {SOURCE_OHMS}",
+        f"cload_p outp 0 {LOAD_F}",
+        f"cload_n outn 0 {LOAD_F}",
+        "",
+        "* FRAMES",
+        *frame_lines(2, end),
+        "xbt vdd 0 trk trk_b ctlbuf",
+        "xbr vdd 0 rst rst_b ctlbuf",
+        "xbp vdd 0 step step_b ctlbuf",
+        "xba vdd 0 ramp ramp_b ctlbuf",
+        "cwt trk_b 0 30f",
+        "cwr rst_b 0 30f",
+        "cwp step_b 0 30f",
+        "cwa ramp_b 0 30f",
+        "cwo outp 0 20f",
+        "cwn outn 0 20f",
+        "",
+        "* CONVERTER",
+        "xth vdd 0 outp outn trk_b r s holdp holdn track_hold",
+        "xramp vdd 0 ib_ramp rst_b step_b ramp_b r s ramp",
+        "xcmp vdd 0 holdp holdn ib_cmp comp comparator",
+    ]
+    control = [
+        "save v(holdp) v(holdn) v(comp) v(outp) v(outn)",
+        f"tran 5n {end:.6g} 0 10n",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata converter.txt v(holdp) v(holdn) v(comp) v(outp) v(outn)",
+    ]
+    return deck("converter over two frames for the channel model", header, netlist, lines, control)
+
+
+def comparator_deck(header, netlist, common_modes, vdd):
+    """The comparator's static trip point at each frame's crossing common mode. A coarse sweep
+    finds it and a fine one measures it, because every point of a sweep through the bias
+    block's picoampere nodes needs gmin stepping."""
+    lines = expand(AFE, title=False) + bias_lines() + [
+        "",
+        "* INPUTS",
+        f"vinn inn 0 {common_modes[0]:.6g}",
+        "vdiff inp inn 0",
+        "xcmp vdd 0 inp inn ib_cmp comp comparator",
+    ]
+    control = ["set wr_singlescale", "set wr_vecnames"]
+    for number, common_mode in enumerate(common_modes):
+        control += [
+            f"alter vinn = {common_mode:.6g}",
+            f"dc vdiff {CMP_SWEEP_V:g} {-CMP_SWEEP_V:g} {-CMP_COARSE_V:g}",
+            f"meas dc coarse{number} when v(comp)={vdd / 2:g} fall=1",
+            f"let from = coarse{number} + {CMP_COARSE_V:g}",
+            f"let to = coarse{number} - {CMP_COARSE_V:g}",
+            f"dc vdiff $&from $&to {-CMP_FINE_V:g}",
+            f"wrdata comparator{number}.txt v(comp)",
+        ]
+    return deck("comparator trip point for the channel model", header, netlist, lines, control)
+
+
+# RUNS
+def simulate(name, text, folder):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    output = log.read_text(errors="replace")
+    failed = ERRORS.search(output)
+    if done.returncode or failed:
+        reason = failed[0].strip() if failed else f"exit code {done.returncode}"
+        raise BenchError(f"ngspice failed in {name}: {reason}; see {log}")
+    return dict((key, float(value)) for key, value in FIGURE.findall(output))
+
+
+def figure(figures, name, deck_name):
+    if name not in figures or not math.isfinite(figures[name]):
+        raise BenchError(f"{deck_name} printed no {name}")
+    return figures[name]
+
+
+# LNA BAND
+def first_order(frequency, gain, high_pass_hz, low_pass_hz):
+    """Magnitude of the model's LNA: a first-order high-pass, then a first-order low-pass."""
+    high = frequency / high_pass_hz
+    return gain * high / math.sqrt(1 + high**2) / math.sqrt(1 + (frequency / low_pass_hz) ** 2)
+
+
+def read_table(path, names):
+    """The columns of a wrdata file written with wr_singlescale and wr_vecnames, by name."""
+    try:
+        with open(path) as file:
+            header = [re.sub(r"^v\((.*)\)$", r"\1", word) for word in file.readline().split()]
+            rows = np.loadtxt(file, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"cannot read {path}: {error}") from None
+    if header != names or rows.shape[1] != len(names) or rows.shape[0] < 2:
+        raise BenchError(f"{path} does not hold the columns {', '.join(names)}")
+    if not np.all(np.isfinite(rows)):
+        raise BenchError(f"{path} holds NaN or infinite values")
+    return dict(zip(names, rows.T))
+
+
+def read_response(path):
+    columns = read_table(path, ["frequency", "gain"])
+    frequency, gain_db = columns["frequency"], columns["gain"]
+    if frequency.size < 20 or np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise BenchError(f"{path} is not a rising frequency sweep")
+    return frequency, gain_db
+
+
+def response_at(frequency, gain_db, at):
+    if not frequency[0] <= at <= frequency[-1]:
+        raise BenchError(f"{at:g} Hz lies outside the sweep, {frequency[0]:g} to {frequency[-1]:g} Hz")
+    return float(np.interp(math.log10(at), np.log10(frequency), gain_db))
+
+
+def crossing(frequency, gain_db, level_db, rising):
+    """The first rise through level_db, or the last fall, interpolated in log frequency."""
+    above = gain_db >= level_db
+    index = np.flatnonzero(~above[:-1] & above[1:] if rising else above[:-1] & ~above[1:])
+    if index.size == 0:
+        raise BenchError(f"the response never {'rises' if rising else 'falls'} through {level_db:.2f} dB")
+    i = index[0] if rising else index[-1]
+    fraction = (level_db - gain_db[i]) / (gain_db[i + 1] - gain_db[i])
+    log_f = np.log10(frequency)
+    return float(10 ** (log_f[i] + fraction * (log_f[i + 1] - log_f[i])))
+
+
+def fit_band(frequency, gain_db, rounds=8):
+    """Mid-band gain (V/V) and the -3 dB corners of a first-order band-pass that matches the response.
+
+    The gain is read at the geometric centre of the corners and divided by the first-order
+    roll-off there. Peaking near a corner then moves neither the gain nor the other corner.
+    """
+    gain = 10 ** (float(np.max(gain_db)) / 20)
+    for _ in range(rounds):
+        level = 20 * math.log10(gain) - 3.0103
+        high_pass = crossing(frequency, gain_db, level, rising=True)
+        low_pass = crossing(frequency, gain_db, level, rising=False)
+        if not low_pass > high_pass:
+            raise BenchError(f"the corners are out of order, {high_pass:.4g} and {low_pass:.4g} Hz")
+        centre = math.sqrt(high_pass * low_pass)
+        measured = 10 ** (response_at(frequency, gain_db, centre) / 20)
+        gain = measured / first_order(centre, 1.0, high_pass, low_pass)
+    return gain, high_pass, low_pass
+
+
+# CONVERTER
+def read_converter(path):
+    columns = read_table(path, ["time", "holdp", "holdn", "comp", "outp", "outn"])
+    if np.any(np.diff(columns["time"]) <= 0):
+        raise BenchError(f"{path}: time does not rise")
+    return columns
+
+
+def fall_time(time, level, threshold, after):
+    below = level < threshold
+    index = np.flatnonzero(~below[:-1] & below[1:] & (time[1:] > after))
+    if index.size == 0:
+        raise BenchError(f"COMP never falls after {after * 1e6:.3f} us")
+    i = index[0]
+    return float(time[i] + (threshold - level[i]) / (level[i + 1] - level[i]) * (time[i + 1] - time[i]))
+
+
+def measure_frames(columns, vdd):
+    """Per frame: the input, the held difference, the ramp's line and the trip time."""
+    time = columns["time"]
+    difference = columns["holdp"] - columns["holdn"]
+    frames = []
+    for number, expected in enumerate(INPUTS_V):
+        start = number * FRAME_CLOCKS * CLOCK
+        ramp_start = start + RAMP_START * CLOCK
+        if time[-1] < ramp_start:
+            raise BenchError(f"the run ends before frame {number}'s ramp")
+        applied = float(np.interp(start + (HOLD - 0.5) * CLOCK, time, columns["outp"] - columns["outn"]))
+        if abs(applied - expected) > 0.01:
+            raise BenchError(f"frame {number} holds {applied:.4f} V, not {expected} V")
+        held = float(np.interp(start + (HOLD + 1.5) * CLOCK, time, difference))
+        trip = fall_time(time, columns["comp"], vdd / 2, ramp_start)
+        window = (time >= ramp_start + FIT_START * CLOCK) & (time <= trip - FIT_GUARD * CLOCK)
+        if np.count_nonzero(window) < 20 or trip - FIT_GUARD * CLOCK - ramp_start < 20 * CLOCK:
+            raise BenchError(f"frame {number} trips {(trip - ramp_start) / CLOCK:.1f} clocks into its ramp, "
+                             "too early for a line fit")
+        slope, intercept = np.polyfit(time[window] - ramp_start, difference[window], 1)
+        if not slope < 0:
+            raise BenchError(f"the top-plate difference of frame {number} does not fall during the ramp")
+        common = float(np.interp(trip, time, (columns["holdp"] + columns["holdn"]) / 2))
+        frames.append(dict(applied=applied, held=held, start=float(intercept), slope=float(slope),
+                           trip=trip - ramp_start, common=common))
+    return frames
+
+
+def comparator_trip(path):
+    columns = read_table(path, ["v-sweep", "comp"])
+    sweep, level = columns["v-sweep"], columns["comp"]
+    swing = level.max() - level.min()
+    if swing < 0.5:
+        raise BenchError(f"COMP moves by only {swing:.3f} V over the sweep")
+    threshold = (level.max() + level.min()) / 2
+    below = level < threshold
+    index = np.flatnonzero(~below[:-1] & below[1:])
+    if index.size != 1:
+        raise BenchError(f"COMP falls {index.size} times over the sweep, not once")
+    i = index[0]
+    return float(sweep[i] + (threshold - level[i]) / (level[i + 1] - level[i]) * (sweep[i + 1] - sweep[i]))
+
+
+def converter_parameters(frames, cmp_offsets):
+    """The converter's parameters. The model has one comparator offset and delay, so it takes
+    the mean of the two frames, whose crossings lie at different common modes."""
+    high, low = frames
+    th_gain = (high["held"] - low["held"]) / (high["applied"] - low["applied"])
+    step_us = (STEP_END - STEP_START) * CLOCK * 1e6
+    delays = [frame["trip"] - (frame["start"] - offset) / -frame["slope"] for frame, offset in zip(frames, cmp_offsets)]
+    return {
+        "th_gain": th_gain,
+        "th_offset_v": high["held"] - th_gain * high["applied"],
+        "step_slope_v_per_us": float(np.mean([(frame["start"] - frame["held"]) / step_us for frame in frames])),
+        "ramp_slope_v_per_us": float(np.mean([-frame["slope"] * 1e-6 for frame in frames])),
+        "cmp_offset_v": float(np.mean(cmp_offsets)),
+        "cmp_delay_ns": float(np.mean(delays)) * 1e9,
+    }
+
+
+# MODEL
+def write_parameters(path, parameters):
+    missing = [name for name in PARAMETERS if name not in parameters]
+    if missing:
+        raise BenchError(f"no value for {', '.join(missing)}")
+    bad = [name for name in PARAMETERS if not math.isfinite(parameters[name])]
+    if bad:
+        raise BenchError(f"{', '.join(bad)} not finite")
+    path.write_text("".join(f"{name} {parameters[name]:.9g}\n" for name in PARAMETERS))
+    return path
+
+
+def compile_model(folder):
+    target = folder / "channel_model.vvp"
+    done = subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(target), *map(str, MODEL_SOURCES)],
+                          capture_output=True, text=True)
+    if done.returncode or not target.exists():
+        raise BenchError(f"iverilog failed: {(done.stderr or done.stdout).strip()}")
+    return target
+
+
+def run_model(model, folder, name, parameters, **options):
+    """One run of the model's testbench; options become plusargs."""
+    arguments = [f"+params={parameters}", f"+seed={SEED}"] + [f"+{key}={value}" for key, value in options.items()]
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["vvp", "-n", str(model), *arguments], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode or re.search(r"(?i)\b(fatal|error)\b", text):
+        raise BenchError(f"the model run {name} failed; see {log}")
+
+
+def lna_gain_db(path, amplitude, frequency, after):
+    try:
+        rows = np.loadtxt(path, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise BenchError(f"cannot read the LNA records {path}: {error}") from None
+    if rows.shape[1] != 3:
+        raise BenchError(f"{path} has {rows.shape[1]} columns, not time, lna_out and held")
+    keep = rows[:, 0] >= after
+    fit = fit_sine(rows[keep, 0], rows[keep, 1], frequency)
+    return 20 * math.log10(fit.amplitude / amplitude)
+
+
+def white_density(output_vrms, gain, high_pass_hz, low_pass_hz, low_hz=NOISE_LOW_HZ, high_hz=NOISE_HIGH_HZ):
+    """The input density that gives output_vrms between low_hz and high_hz through the model's LNA."""
+    frequency = np.geomspace(low_hz, high_hz, 2001)
+    power = np.array([first_order(f, gain, high_pass_hz, low_pass_hz) ** 2 for f in frequency])
+    band = float(np.sum((power[1:] + power[:-1]) / 2 * np.diff(frequency)))
+    return output_vrms / math.sqrt(band)
+
+
+def code_gain(parameters, frequency):
+    """Codes per volt at the input in AP mode, from the parameters."""
+    lna = first_order(frequency, parameters["ap_gain"], parameters["ap_hp_hz"], parameters["ap_lp_hz"])
+    return lna * parameters["th_gain"] / (parameters["ramp_slope_v_per_us"] * CLOCK * 1e6)
+
+
+def gain_error(model_db, transistors_db):
+    return abs(model_db - transistors_db)
+
+
+def cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+        vdd = float(os.environ["SIGNOFF_VDD"])
+    except (KeyError, ValueError) as error:
+        print(f"error: run through signoff, which sets SIGNOFF_DIR, _HEADER, _NETLIST and _VDD ({error})",
+              file=sys.stderr)
+        return 1
+
+    def timed(name, text):
+        start = cpu_seconds()
+        figures = simulate(name, text, folder)
+        print(f"{name}: {cpu_seconds() - start:.0f} s of CPU", file=sys.stderr)
+        return figures
+
+    try:
+        # LNA
+        lfp = timed("lfp", lna_deck("lfp", header, netlist))
+        ap = timed("ap", lna_deck("ap", header, netlist))
+        lfp_response = read_response(folder / "lfp_ac.txt")
+        ap_response = read_response(folder / "ap_ac.txt")
+        transistors_db = response_at(*lfp_response, GAIN_FREQUENCY)
+        lfp_gain, lfp_hp, lfp_lp = fit_band(*lfp_response)
+        ap_gain, ap_hp, ap_lp = fit_band(*ap_response)
+        output_noise = figure(ap, "ap_output_noise_vrms", "ap")
+        density = white_density(output_noise, ap_gain, ap_hp, ap_lp)
+        offsets = [figure(lfp, "lfp_output_offset_v", "lfp"), figure(ap, "ap_output_offset_v", "ap")]
+
+        # CONVERTER
+        timed("converter", converter_deck(header, netlist))
+        frames = measure_frames(read_converter(folder / "converter.txt"), vdd)
+        common_modes = [frame["common"] for frame in frames]
+        timed("comparator", comparator_deck(header, netlist, common_modes, vdd))
+        cmp_offsets = [comparator_trip(folder / f"comparator{number}.txt") for number in range(len(frames))]
+
+        # The model has one offset for both bands, so it takes the mean of the two.
+        parameters = {
+            "lfp_gain": lfp_gain, "lfp_hp_hz": lfp_hp, "lfp_lp_hz": lfp_lp,
+            "ap_gain": ap_gain, "ap_hp_hz": ap_hp, "ap_lp_hz": ap_lp,
+            "noise_v_per_rthz": density,
+            "lna_offset_v": float(np.mean(offsets)),
+            **converter_parameters(frames, cmp_offsets),
+        }
+        params = write_parameters(folder / "model_params.txt", parameters)
+
+        # MODEL
+        model = compile_model(folder)
+        run_model(model, folder, "model_gain", params, mode=0, frames=GAIN_FRAMES, amplitude=GAIN_AMPLITUDE_V,
+                  frequency=GAIN_FREQUENCY, lna=folder / "model_gain_lna.txt")
+        model_db = lna_gain_db(folder / "model_gain_lna.txt", GAIN_AMPLITUDE_V, GAIN_FREQUENCY, GAIN_AFTER)
+
+        frequency = SNDR_CYCLES / SNDR_CODES / (FRAME_CLOCKS * CLOCK)
+        amplitude = SNDR_CODE_AMPLITUDE / code_gain(parameters, frequency)
+        run_model(model, folder, "model_sndr", params, mode=1, frames=SNDR_SKIP_FRAMES + SNDR_CODES + 1,
+                  amplitude=f"{amplitude:.6e}", frequency=f"{frequency:.9g}", codes=folder / "model_sndr_codes.txt")
+        times, codes = select(*read_codes(folder / "model_sndr_codes.txt"), SNDR_AFTER, SNDR_CODES)
+        fit = fit_sine(times, codes, frequency)
+        sndr_db = fit.sndr_db
+    except (BenchError, SndrError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    for name in PARAMETERS:
+        print(f"{name} = {parameters[name]:.6g}")
+    for number, frame in enumerate(frames):
+        print(f"crossing{number}_common_mode_v = {frame['common']:.4f}")
+        print(f"comparator{number}_offset_mv = {cmp_offsets[number] * 1e3:.4f}")
+    print(f"transistors_gain_1k_db = {transistors_db:.4f}")
+    print(f"gain_1k_db = {model_db:.4f}")
+    print(f"gain_error_db = {gain_error(model_db, transistors_db):.4f}")
+    print(f"sndr_amplitude_mv = {amplitude * 1e3:.4f}")
+    print(f"sndr_frequency_hz = {frequency:.3f}")
+    print(f"sndr_amplitude_codes = {fit.amplitude:.3f}")
+    print(f"sndr_end_codes = {int(np.count_nonzero((codes == 0) | (codes == 255)))}")
+    print(f"sndr_db = {sndr_db:.3f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

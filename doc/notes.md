@@ -880,3 +880,127 @@ Failures met while drawing, each with its fix:
   gate (6 fF in all, 2.8 fF of it to VDD, where the gate line crosses the deep n-well's
   ring). The row is met, with 5% margin at that corner.
 
+
+## The channel model
+
+The model bench (`model`, benches/model.py) sets the fourteen parameters of the real-number
+model from block runs at the corner being judged, writes them to model_params.txt in its
+run folder, and runs the model around the controller in Icarus. Each block run is one
+ngspice thread, with the LNA on its extraction and the converter on its schematic, at trim
+code 2.
+
+| Parameter | Block run | Reading |
+|---|---|---|
+| lfp_gain, lfp_hp_hz, lfp_lp_hz | the lfp bench's circuit, .ac from 0.01 Hz to 1 MHz | first-order band fitted to the response |
+| ap_gain, ap_hp_hz, ap_lp_hz | the ap bench's circuit, .ac from 1 Hz to 1 MHz | the same |
+| noise_v_per_rthz | the ap bench's circuit, .noise from 300 Hz to 5 kHz | white input density that gives the same output noise through the fitted AP band, an estimate |
+| lna_offset_v | the operating points of both | mean of the LFP and AP differential output offsets |
+| th_gain, th_offset_v | the converter with its bias over two frames, at +0.3 V and −0.3 V from a 20 kΩ, 5 pF stand-in for the LNA output | held difference 1.5 clocks after the hold edge against the input |
+| step_slope_v_per_us | the same | rise of HOLDP − HOLDN from that point to the start of the ramp's line, over 32 clocks |
+| ramp_slope_v_per_us | the same | line fitted to HOLDP − HOLDN from 6 ramp clocks to 4 clocks before the trip, mean of both frames |
+| cmp_offset_v | DC sweep of the comparator with its bias at each frame's crossing common mode | mean of the two static trip points |
+| cmp_delay_ns | the converter run | COMP's fall after the ramp's line crosses the static trip point, mean of both frames |
+
+The band is fitted as the model computes it, a first-order high-pass and low-pass. The gain
+is read at the geometric centre of the −3 dB corners and divided by the first-order
+roll-off there, and the corners and the gain are iterated together. The response peaks
+near the high-pass corner (see Peaking at the band edges), 0.79 dB above its gain at 1 kHz
+in LFP at tt, so a gain read at the peak would miss the agreement row on its own. The step
+and the ramp's start are read from the top plates, so the charge of the reset release and
+of the sinks' steering is inside step_slope_v_per_us.
+
+The model then gives two figures. gain_1k_db is the amplitude of lna_out at the hold edges,
+fitted at 1 kHz in LFP mode over 20 frames after the first four, for a 4 mV sine. sndr_db
+comes from 256 codes in AP mode after 5 ms, with the model's noise at seed 1, fitted by
+measure/sndr.py. The tone is 13/256 of the frame rate (1015.6 Hz), so each code falls at its
+own phase of the sine, and its amplitude is set from the model's own parameters to 0.9 of
+the code range (115.2 codes).
+
+### Results
+
+Both runs are `signoff sim signoff/dawrel.toml model --corner CORNER`, one at a time. The
+transistor figure is the extracted LNA core with the bias and the track-and-hold as load;
+gain_1k_db and sndr_db come from the model.
+
+| Corner | LFP gain at 1 kHz, transistors | gain_1k_db, model | gain_error_db | sndr_db, model | CPU |
+|---|---|---|---|---|---|
+| tt | 39.950 dB | 39.947 dB | 0.003 dB | 46.69 dB | 28 s |
+| ss_cold | 39.917 dB | 39.915 dB | 0.002 dB | 46.43 dB | 45 s |
+
+| Parameter | tt | ss_cold |
+|---|---|---|
+| lfp_gain, lfp_hp_hz, lfp_lp_hz | 99.73, 2.83 Hz, 12.55 kHz | 99.48, 1.96 Hz, 10.64 kHz |
+| ap_gain, ap_hp_hz, ap_lp_hz | 113.83, 340 Hz, 9.15 kHz | 112.25, 291 Hz, 8.06 kHz |
+| noise_v_per_rthz | 70.9 nV/√Hz | 66.9 nV/√Hz |
+| lna_offset_v | −3.9 uV | −3.9 uV |
+| th_gain, th_offset_v | 1.0122, 0.0 mV | 1.0068, 0.044 mV |
+| step_slope_v_per_us, ramp_slope_v_per_us | 0.1004, 0.02508 | 0.0878, 0.02189 |
+| cmp_offset_v, cmp_delay_ns | 4.68 mV, 241 ns | 1.98 mV, 232 ns |
+
+The model was not run at ff_hot, sf_cold or fs_hot, and `signoff run` was not run.
+
+- The fitted AP gain (41.1 dB) lies above the whole AP response, which peaks at 40.85 dB
+  near 1.4 kHz. The AP band is under 1.5 decades wide, so a first-order band with the
+  measured corners needs that gain to pass through the measured centre. The model's AP gain
+  at 1 kHz is then 40.60 dB against 40.73 dB on transistors at tt.
+- The comparator's static trip point is +4.67 mV at tt and +1.98 mV at ss_cold, and moves by
+  under 0.03 mV between the two crossing common modes (0.20 and 0.53 V at tt). At the ramp's
+  slope COMP falls 1.5 clocks after the line passes that point, so the net trip lies 1.7 mV
+  (count 205) and 1.0 mV (count 51) below zero at tt. Only that net trip reaches the codes.
+- The converter on transistors is not quite linear. At tt the ramp is 3.934 mV a clock in
+  the frame at +0.3 V and 3.905 mV in the frame at −0.3 V, and the step is 2.7 mV larger in
+  the first. The model takes the means, so its codes can differ from the transistors' by
+  about half an LSB near the ends of the range.
+- sndr_db is what quantisation (0.29 LSB rms) and the model's noise (0.25 LSB rms at the
+  codes, from its own parameters) predict together, 46.65 dB at tt.
+
+### Long records
+
+`make model-spectrum` and `make model-transfer` each run the model bench at tt first and
+take that run's parameters. Neither runs in CI.
+
+| Record | Stimulus | Result, model with the tt parameters |
+|---|---|---|
+| model-spectrum | AP mode, 2048 codes after 5 ms, 103/2048 of the frame rate (1005.9 Hz), 4.16 mV | SNDR 46.77 dB, ENOB 7.48, largest bin besides the tone −69.7 dBFS |
+| model-transfer | LFP mode with lfp_hp_hz set to 1 uHz, a ramp from −5.47 to +5.47 mV (1.1 of the code range) over 8192 frames, 29 codes a step on average | no missing code, DNL within ±0.21 LSB except −0.59 LSB at code 1, end-point INL worst −0.59 LSB |
+
+The spectrum is doc/plots/model_spectrum.png. The transfer is measured by measure/transfer.py
+from the code density of the ramp.
+
+Code 1 is narrow in the model because the comparator's delay, counted from its static trip,
+is 1.54 clocks, while counting starts two clocks after the ramp. Code 1 would take the
+inputs whose line crosses the trip point from 0.54 clocks before the ramp starts to 0.46
+clocks after it. Before the ramp the top plates are still, so the first part reads 0 and
+code 1 spans 0.46 LSB. The transistor channel was not run across that edge.
+
+### Failures met
+
+- All codes 0 in the first model run (model bench, tt). cmp_delay_ns was 240.6 ns, longer
+  than a clock, and the model replans COMP at every clock edge, which cancelled the delayed
+  change before it fired. COMP now follows the comparator's undelayed decision through a
+  transport delay. tests/test_channel_model.py checks that a delay of one to three clocks
+  adds exactly that many counts to every code.
+- An offset given to the model's testbench never reached the codes. The testbench held the
+  input at that offset before SETTLE fell, and SETTLE sets the high-pass state to the input.
+  The input is now zero until SETTLE falls, and a test converts ±2 mV with a 1 uHz corner.
+- The comparator's sweep took 75 s of CPU at tt, because every point of a 0.1 mV sweep over
+  ±20 mV needed gmin stepping through the bias block's picoampere nodes. A coarse sweep in
+  2 mV steps now finds the trip and a fine one in 0.1 mV steps measures it within ±2 mV of
+  it. It takes 15 s at tt and 25 s at ss_cold, and gives the same trip within 1.2 uV.
+
+### The circuit fault on the model
+
+c2_two_units (tests/faults/c2_two_units.patch) draws C2P and C2N as two units each in the
+layout script: the outer unit of the C2 row and the dummy beside it, with their plates
+joined. The extracted feedback capacitance doubles, and the model takes its gain from the
+extraction.
+
+| Run | gain_1k_db, model | gain_error_db |
+|---|---|---|
+| clean, tt | 39.947 dB | 0.003 dB |
+| with the fault, tt | 33.963 dB | 0.003 dB |
+
+The faulted run is `make gds` and the model bench at tt on a copy of the project in the run
+folder, with the patch applied. model_gain (39 to 41 dB) fails there, so the fault has
+`fails = "spec:model_gain"`. The fault check of `signoff run` was not run, nor the faulted
+copy at the other corners.
