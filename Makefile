@@ -8,9 +8,9 @@ BUILD := build
 RTL := rtl/controller.sv
 BENCHES := controller_tb controller_reset_tb controller_reset_tb_gates
 
-.PHONY: all cosim gds test typical blocks crossings plots reset-bench logic-bench flow-bench clean
+.PHONY: all cosim gds model test typical blocks crossings plots reset-bench logic-bench flow-bench model-spectrum model-transfer clean
 
-all: cosim gds $(BENCHES:%=$(BUILD)/%.vvp) $(BUILD)/channel_logic_tb.vvp
+all: cosim gds model $(BENCHES:%=$(BUILD)/%.vvp) $(BUILD)/channel_logic_tb.vvp
 
 # LAYOUT
 # The LNA core, drawn by its script; the GDS is never committed.
@@ -49,6 +49,32 @@ $(BUILD)/channel_logic_tb.vvp: $(RTL) model/channel_model.sv tests/logic/channel
 
 $(BUILD):
 	mkdir -p $@
+
+# CHANNEL MODEL
+# The real-number model around the controller, with its stimulus top. The model bench
+# compiles its own copy in its run folder.
+MODEL := $(BUILD)/model/channel_model.vvp
+
+model: $(MODEL)
+
+$(MODEL): $(RTL) model/channel_model.sv model/channel_model_tb.sv
+	mkdir -p $(BUILD)/model
+	$(IVERILOG) -g2012 -Wall -s channel_model_tb -o $@ $^
+
+# LONG RECORDS ON THE MODEL
+# Too long for CI. Each takes the parameters of a fresh model run at tt and is recorded in
+# the design notes.
+MODEL_RUN := $(BUILD)/signoff/dawrel.sim.model/spec/model/tt
+
+model-spectrum: model
+	signoff sim signoff/dawrel.toml model --corner tt
+	$(PYTHON) scripts/model_records.py spectrum $(MODEL_RUN)/model_params.txt --model $(MODEL) \
+		--out $(BUILD)/model/spectrum --plot doc/plots/model_spectrum.png --corner tt
+
+model-transfer: model
+	signoff sim signoff/dawrel.toml model --corner tt
+	$(PYTHON) scripts/model_records.py transfer $(MODEL_RUN)/model_params.txt --model $(MODEL) \
+		--out $(BUILD)/model/transfer
 
 # TESTS
 test: all
@@ -108,4 +134,4 @@ flow-bench:
 	@bash flow/run.sh
 
 clean:
-	rm -f $(BUILD)/*.vvp $(BUILD)/controller_gates.v
+	rm -f $(BUILD)/*.vvp $(BUILD)/controller_gates.v $(MODEL)
