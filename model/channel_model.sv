@@ -157,30 +157,31 @@ module channel_model (
   realtime since = 0;
   logic    tracking = 1'b1;
   logic    decision = 1'b1;  // COMP before the comparator's delay
-  int      plan = 0;  // numbers each planned crossing
+  realtime decision_due = 0;  // the latest plan
+  logic    decision_level = 1'b1;
 
+  // Icarus 13 lets a thread forked from an automatic task see the variables of the task's
+  // next call, so each waiting thread reads the plan from module variables and acts only
+  // if it is still the latest one when it wakes.
   task automatic replan();
     real wait_ns;
-    logic level;
-    int this_plan;
 
-    plan++;
-    this_plan = plan;
     if (difference > cmp_offset_v && slope < 0) begin
       wait_ns = (difference - cmp_offset_v) / -slope;
-      level = 1'b0;
+      decision_level = 1'b0;
     end else if (difference <= cmp_offset_v && slope > 0) begin
       wait_ns = (cmp_offset_v - difference) / slope;
-      level = 1'b1;
+      decision_level = 1'b1;
     end else begin
       wait_ns = 0.0;
-      level = difference > cmp_offset_v;
+      decision_level = difference > cmp_offset_v;
     end
+    decision_due = $realtime + wait_ns;
 
     fork
       begin
-        #(wait_ns);
-        if (plan == this_plan) decision = level;
+        #(decision_due - $realtime);
+        if ($realtime > decision_due - 1e-3 && $realtime < decision_due + 1e-3) decision = decision_level;
       end
     join_none
   endtask

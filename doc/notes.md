@@ -926,8 +926,11 @@ prints `failures = 1`.
   new outputs, so the first plan fires after the comparator's delay with the level of the
   second. At the ramp's first edge that is a fall 90 ns later. A short case shows the
   same: two calls of a task that forks `#(wait) if (plan == this_plan) out = level`, with
-  waits of 90 and 500 ns, change `out` at 90 ns. This is open. The model has to keep its
-  plan where a later call cannot overwrite it, and the logic bench stays pending.
+  waits of 90 and 500 ns, change `out` at 90 ns. The model now keeps the time and level
+  of the latest plan in module variables, and a waiting process acts only if its wake-up
+  time is still the latest plan's. The comparator's delay has meanwhile moved out of the
+  plan into a transport delay (see The channel model), which by itself had hidden the
+  fault at this bench's 90 ns delay.
 - The positive input beyond full scale was first followed by the negative one. The LNA
   output was already negative when the next frame started to track, so COMP fell in its
   clock 0, inside the two clocks that the controller still watches. The code was 255 as
@@ -938,17 +941,16 @@ prints `failures = 1`.
 
 | Run | Model | failures | checks | codes checked |
 |---|---|---|---|---|
-| `signoff sim signoff/dawrel.toml logic` | as committed | 1040 | 547651 | 524 |
-| the same, on a scratch copy | its COMP plan kept in module variables | 0 | 547651 | 524 |
-| the same copy with count_from_ramp_start applied | as above | 529792 | 547651 | 524 |
+| `signoff sim signoff/dawrel.toml logic`, first model | each plan in the forking task | 1040 | 547651 | 524 |
+| `make -s logic-bench` | plan in module variables, delay after the plan | 0 | 547651 | 524 |
+| the same on a copy with count_from_ramp_start applied | as above | 529792 | 547651 | 524 |
 
-All three are model runs. The copy differed from the project only in the model, which
-kept the time and level of the last plan outside the task, and no such change is in the
-project. On that copy the bench also failed each of these changes to the controller:
-VALID allowed in the frame that starts with SETTLE's fall (4800 failures), no extension of
-SETTLE after a MODE change in the middle of a frame (3999), RAMP not stopped at the trip
-(213840), DATA and VALID at clock 3 (3854), and MODE changes ignored (10758). The fault
-check of `signoff run` was not run.
+All three are model runs. On an earlier scratch copy of the model the bench also failed
+each of these changes to the controller: VALID allowed in the frame that starts with
+SETTLE's fall (4800 failures), no extension of SETTLE after a MODE change in the middle
+of a frame (3999), RAMP not stopped at the trip (213840), DATA and VALID at clock 3
+(3854), and MODE changes ignored (10758). Those changes were not rerun on the model as
+it now stands. The fault check of `signoff run` is in CI.
 
 ## The controller in the stock flow
 
