@@ -86,8 +86,8 @@ def draw_spectrum(path, bins, level, sndr_db, frequency, amplitude, corner):
     axes.set_ylim(-120, 5)
     axes.set_xlabel("Frequency (kHz)")
     axes.set_ylabel("Level (dBFS)")
-    axes.set_title(f"Channel model with the {corner} parameters, AP mode, {amplitude * 1e3:.2f} mV at "
-                   f"{frequency:.1f} Hz, {bins.size * 2 - 2} codes: SNDR {sndr_db:.1f} dB", fontsize=9)
+    axes.set_title(f"Model, {corner} parameters, AP mode, {amplitude * 1e3:.2f} mV at {frequency:.1f} Hz\n"
+                   f"{bins.size * 2 - 2} codes, SNDR {sndr_db:.1f} dB", fontsize=9)
     axes.grid(linewidth=0.3)
     figure.tight_layout()
     figure.savefig(path, dpi=100)
