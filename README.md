@@ -20,23 +20,28 @@ bias, so each band's corner holds from 0 to 70 C and across process.
 ## Results
 
 The figures below come from `signoff run signoff/dawrel.toml` and `signoff run
-signoff/lna.toml`, run whole by CI (.ci/run) on a clean clone of this revision. The LNA
-core is drawn: every bench that holds it simulates its capacitance extraction, while the
-bias, track-and-hold, ramp and comparator are simulated from their schematics with
-estimated wire loads. The loop rows break the loops inside the schematic's lna_loops,
-which the extraction does not contain, so they stay on the schematic, and the closed-loop
-step rows show the drawn core's stability. The last column says which LNA each row
-simulates. The corners
-are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ff_hot (ff, 1.98 V, 70 C), sf_cold (sf,
-1.62 V, 0 C) and fs_hot (fs, 1.98 V, 70 C), with the passives high at the cold corners and
-low at the hot ones. The LNA rows also run at both supply ends and at 0 and 70 C within
-each corner, and cmrr and offset run 30 fixed-seed mismatch samples at every corner. Power
-and the code amplitude are judged at tt only, and the two stretch goals are missed. Noise
-is the .noise estimate. Every row is taken with the full-scale trim at code 2, except
-full_scale, which the trim bench takes at the code that its search picks. What is not met
-or not built is listed in signoff/pending.
+signoff/lna.toml`, run whole by CI (.ci/run) on a clean clone of this revision. The last
+column says what each figure comes from:
 
-| Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Bench | LNA |
+- extracted: transistors, with the capacitance extraction of the drawn LNA core and the
+  other blocks from their schematics with estimated wire loads;
+- schematic: transistors, all from the schematics (the loop rows break loops that exist
+  only in the schematic's lna_loops);
+- model: the real-number model, with parameters from block runs at the same corner;
+- RTL: the controller in Icarus, around the model or alone;
+- routed: the controller after the stock OpenROAD flow, with the flow's parasitics.
+
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ff_hot (ff, 1.98 V, 70 C),
+sf_cold (sf, 1.62 V, 0 C) and fs_hot (fs, 1.98 V, 70 C), with the passives high at the
+cold corners and low at the hot ones. The LNA rows also run at both supply ends and at 0
+and 70 C within each corner, and cmrr and offset run 30 fixed-seed mismatch samples at
+every corner. Power and the code amplitude are judged at tt only, and the logic rows run
+once, because no analog corner bears on them. The two stretch goals on the LNA are
+missed. Noise is the .noise estimate. Every row is taken with the full-scale trim at code
+2, except full_scale, which the trim bench takes at the code that its search picks. What
+is not met or not built is listed in signoff/pending.
+
+| Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Bench | From |
 |---|---|---|---|---|---|---|---|---|
 | LFP gain at 1 kHz (lfp_gain), range over the ends | 39 to 41 dB | 39.87 to 39.97 dB | 39.86 to 39.97 dB | 39.88 to 39.97 dB | 39.87 to 39.96 dB | 39.89 to 39.97 dB | lfp | extracted |
 | LFP high-pass corner (lfp_highpass), range over the ends | at most 10 Hz | 2.68 to 4.34 Hz | 2.25 to 3.87 Hz | 3.18 to 4.97 Hz | 0.88 to 2.58 Hz | 5.10 to 6.26 Hz | lfp | extracted |
@@ -63,6 +68,27 @@ or not built is listed in signoff/pending.
 | Step overshoot with SETTLE high (lna_settle_step_overshoot) | at most 8.8% | 0.001% | 0.251% | 0.060% | 0.001% | 0.043% | lna_step | extracted |
 | Step settling with SETTLE high (lna_settle_step_settling) | at most 3.1 us | 2.49 us | 2.04 us | 2.41 us | 2.91 us | 2.33 us | lna_step | extracted |
 | Full scale at the trim code (full_scale) | at least 5.0 mV | 5.18 mV, code 4 | 5.07 mV, code 6 | 5.25 mV, code 2 | 5.09 mV, code 6 | 5.20 mV, code 2 | trim | extracted |
+| LFP gain at 1 kHz from the model (model_gain) | 39 to 41 dB | 39.95 dB | 39.91 dB | 39.95 dB | 39.92 dB | 39.96 dB | model | model |
+| Model against transistors, LFP gain at 1 kHz (model_agreement) | at most 0.5 dB | 0.003 dB | 0.002 dB | 0.002 dB | 0.002 dB | 0.002 dB | model | model and extracted |
+| SNDR of a 1 kHz sine in AP mode, stretch (model_sndr) | none | 46.7 dB | 46.4 dB | 46.5 dB | 46.4 dB | 47.0 dB | model | model |
+| Failures of the logic bench around the model (logic_bench) | 0 | 0 of 547,651 checks | | | | | logic | RTL |
+| Unknown outputs after reset, RTL and gate netlist (logic_reset) | 0 | 0 | | | | | reset | RTL |
+| Routing and DRC violations (flow_violations) | 0 | 0 | | | | | flow | routed |
+| Worst slack, slow corner, 5% derate (flow_slack_slow) | at least 0 ns | 0.157 ns | | | | | flow | routed |
+| Worst slack, fast corner, 5% derate (flow_slack_fast) | at least 0 ns | 0.112 ns | | | | | flow | routed |
+| Logic power at 6.4 MHz, stretch (logic_power) | none | 21.2 uW | | | | | flow | routed |
+
+Analog and logic power are given apart:
+
+| Supply | Figure at tt | From |
+|---|---|---|
+| Analog, LFP band | 34.6 uW | extracted, channel bench |
+| Analog, AP band | 34.7 uW | extracted, channel bench |
+| Logic, controller at 6.4 MHz | 21.2 uW | routed, typical Liberty (25 C, 1.80 V) |
+
+The logic figure assumes an input activity of 0.1, and the 45 uW limit applies to the
+analog figure alone. doc/datasheet.md gives the ports, the frame, the trim, the model's
+parameters at each corner, the controller's flow and the plots.
 
 ### The drawn LNA core
 
@@ -102,7 +128,9 @@ make test       # the controller's Icarus benches, the measurement tests and a c
 `make gds` draws the LNA core, `make blocks` runs each block's own bench at the five corners, `make crossings` runs the
 block benches and the shortest channel benches once at the four crossings that the corners
 leave out, `make flow-bench` takes the controller through the stock OpenROAD flow and prints its
-violations, slack and power, and `make plots` redraws the plots below. CI runs `.ci/run`, which builds from source, runs `make test`, prints
+violations, slack and power, `make logic-bench` runs the controller's self-checking bench around
+the model, `make model-spectrum` and `make model-transfer` make the long records on the model,
+and `make plots` redraws the plots below. CI runs `.ci/run`, which builds from source, runs `make test`, prints
 signoff/pending and signs off every configuration in signoff/.
 
 The project needs ngspice 45 with XSPICE, Verilator, Icarus Verilog, Yosys, Python 3 with
@@ -113,11 +141,13 @@ tool. Only a last line of SIGNOFF PASS from `signoff` is signed off. SIGNOFF OPE
 that everything that failed is listed in signoff/pending.
 
 The plots come from `make plots`, which runs lfp, ap and channel at tt with the extracted
-LNA core, and draws the core's layout.
+LNA core and draws the core's layout, and from `make model-spectrum`, on the model.
 
 ![LNA response](doc/plots/lna_response.png)
 
 ![Channel codes](doc/plots/channel_codes.png)
+
+![SNDR spectrum from the model](doc/plots/model_spectrum.png)
 
 ## Layout of the repository
 
@@ -126,9 +156,10 @@ LNA core, and draws the core's layout.
 | layout/ | lna.py, the script that draws the LNA core |
 | spice/ | One block a file: ota, cmfb, pseudores, lna, bias, track_hold, ramp, comparator, and afe, the analog top |
 | rtl/ | The controller and its co-simulation wrapper |
+| model/ | The real-number model of the channel and its stimulus testbench |
 | flow/ | The controller's configuration, constraints and scripts for the stock OpenROAD flow |
 | benches/ | ngspice decks of the sign-off rows, the trim bench, and the crossings configuration; benches/blocks holds the block benches |
-| measure/ | The sine fit of the channel bench, the full-scale trim search, the extracted coupling of the LNA core and the figures of the controller's flow |
+| measure/ | The sine fit of the channel bench, the SNDR fit and code transfer of the model, the full-scale trim search, the extracted coupling of the LNA core and the figures of the controller's flow |
 | signoff/ | The sign-off configurations of the channel and of the drawn LNA core, the locked limits and the pending list |
 | doc/ | Datasheet, design review, design notes and plots |
 | tests/ | Logic benches, measurement tests, planted faults |

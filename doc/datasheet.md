@@ -69,21 +69,28 @@ corner by simulation. Every other figure in this datasheet is taken at code 2.
 ## Performance
 
 The figures below come from `signoff run signoff/dawrel.toml` and `signoff run
-signoff/lna.toml`, run whole by CI (.ci/run) on a clean clone of this revision. Every
-bench that holds the LNA simulates the capacitance extraction of the drawn core, and the
-other blocks are simulated from their schematics with estimated wire loads. The loop rows
-stay on the schematic, because they break loops that exist only there. The last column
-says which LNA each row simulates. The corners
-are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ff_hot (ff, 1.98 V, 70 C), sf_cold (sf,
-1.62 V, 0 C) and fs_hot (fs, 1.98 V, 70 C), with the passives high at the cold corners and
-low at the hot ones. The LNA rows also run at both supply ends and at 0 and 70 C within
-each corner, and cmrr and offset run 30 fixed-seed mismatch samples at every corner. Power
-and the code amplitude are judged at tt only, and the two stretch goals are missed. Noise
-is the .noise estimate. Every row is taken with the full-scale trim at code 2, except
-full_scale, which the trim bench takes at the code that its search picks. What is not met
-or not built is listed in signoff/pending.
+signoff/lna.toml`, run whole by CI (.ci/run) on a clean clone of this revision. The last
+column says what each figure comes from:
 
-| Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Bench | LNA |
+- extracted: transistors, with the capacitance extraction of the drawn LNA core and the
+  other blocks from their schematics with estimated wire loads;
+- schematic: transistors, all from the schematics (the loop rows break loops that exist
+  only in the schematic's lna_loops);
+- model: the real-number model, with parameters from block runs at the same corner;
+- RTL: the controller in Icarus, around the model or alone;
+- routed: the controller after the stock OpenROAD flow, with the flow's parasitics.
+
+The corners are tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C), ff_hot (ff, 1.98 V, 70 C),
+sf_cold (sf, 1.62 V, 0 C) and fs_hot (fs, 1.98 V, 70 C), with the passives high at the
+cold corners and low at the hot ones. The LNA rows also run at both supply ends and at 0
+and 70 C within each corner, and cmrr and offset run 30 fixed-seed mismatch samples at
+every corner. Power and the code amplitude are judged at tt only, and the logic rows run
+once, because no analog corner bears on them. The two stretch goals on the LNA are
+missed. Noise is the .noise estimate. Every row is taken with the full-scale trim at code
+2, except full_scale, which the trim bench takes at the code that its search picks. What
+is not met or not built is listed in signoff/pending.
+
+| Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Bench | From |
 |---|---|---|---|---|---|---|---|---|
 | LFP gain at 1 kHz (lfp_gain), range over the ends | 39 to 41 dB | 39.87 to 39.97 dB | 39.86 to 39.97 dB | 39.88 to 39.97 dB | 39.87 to 39.96 dB | 39.89 to 39.97 dB | lfp | extracted |
 | LFP high-pass corner (lfp_highpass), range over the ends | at most 10 Hz | 2.68 to 4.34 Hz | 2.25 to 3.87 Hz | 3.18 to 4.97 Hz | 0.88 to 2.58 Hz | 5.10 to 6.26 Hz | lfp | extracted |
@@ -110,6 +117,101 @@ or not built is listed in signoff/pending.
 | Step overshoot with SETTLE high (lna_settle_step_overshoot) | at most 8.8% | 0.001% | 0.251% | 0.060% | 0.001% | 0.043% | lna_step | extracted |
 | Step settling with SETTLE high (lna_settle_step_settling) | at most 3.1 us | 2.49 us | 2.04 us | 2.41 us | 2.91 us | 2.33 us | lna_step | extracted |
 | Full scale at the trim code (full_scale) | at least 5.0 mV | 5.18 mV, code 4 | 5.07 mV, code 6 | 5.25 mV, code 2 | 5.09 mV, code 6 | 5.20 mV, code 2 | trim | extracted |
+| LFP gain at 1 kHz from the model (model_gain) | 39 to 41 dB | 39.95 dB | 39.91 dB | 39.95 dB | 39.92 dB | 39.96 dB | model | model |
+| Model against transistors, LFP gain at 1 kHz (model_agreement) | at most 0.5 dB | 0.003 dB | 0.002 dB | 0.002 dB | 0.002 dB | 0.002 dB | model | model and extracted |
+| SNDR of a 1 kHz sine in AP mode, stretch (model_sndr) | none | 46.7 dB | 46.4 dB | 46.5 dB | 46.4 dB | 47.0 dB | model | model |
+| Failures of the logic bench around the model (logic_bench) | 0 | 0 of 547,651 checks | | | | | logic | RTL |
+| Unknown outputs after reset, RTL and gate netlist (logic_reset) | 0 | 0 | | | | | reset | RTL |
+| Routing and DRC violations (flow_violations) | 0 | 0 | | | | | flow | routed |
+| Worst slack, slow corner, 5% derate (flow_slack_slow) | at least 0 ns | 0.157 ns | | | | | flow | routed |
+| Worst slack, fast corner, 5% derate (flow_slack_fast) | at least 0 ns | 0.112 ns | | | | | flow | routed |
+| Logic power at 6.4 MHz, stretch (logic_power) | none | 21.2 uW | | | | | flow | routed |
+
+## Power
+
+Analog and logic power are given apart. The analog figure is the average supply current of
+the whole channel over whole frames in the channel bench, times VDD, including IREF. The
+logic figure is the controller's, from the routed layout.
+
+| Supply | Figure at tt | From |
+|---|---|---|
+| Analog, LFP band | 34.6 uW | extracted, channel bench |
+| Analog, AP band | 34.7 uW | extracted, channel bench |
+| Logic, controller at 6.4 MHz | 21.2 uW | routed, typical Liberty (25 C, 1.80 V) |
+
+The logic figure is OpenROAD's report_power with an input activity of 0.1 and a duty of
+0.5 on every input, not an activity recorded from a simulation. The analog limit (45 uW)
+applies to the analog figure alone.
+
+## Channel model
+
+model/channel_model.sv is a real-number SystemVerilog model of the channel around the
+controller of rtl/controller.sv, which it instantiates. The LNA is a first-order high-pass
+and a first-order low-pass around a mid-band gain, stepped at every clock edge, with a
+white input noise from a seeded generator. The track-and-hold keeps the LNA output times
+its gain plus a pedestal at the hold edge. The top-plate difference then rises during
+STEP and falls during RAMP at the measured slopes, and COMP falls after the comparator's
+delay once that difference crosses the comparator's offset.
+
+The model bench (benches/model.py) sets its fourteen parameters at each corner from
+block runs at that corner: the LNA with its bias and the track-and-hold as load (.ac and
+.noise in both bands, extracted core), and the converter (bias, track-and-hold, ramp and
+comparator, schematic) over two frames and a DC sweep. It then runs the model in Icarus
+for gain_1k_db (a 1 kHz sine in LFP mode, fitted from the LNA output) and sndr_db (256
+codes of a sine near 1 kHz at 0.9 of full scale in AP mode, fitted by measure/sndr.py).
+
+| Parameter | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| LFP gain, high-pass, low-pass | 99.73, 2.83 Hz, 12.6 kHz | 99.48, 1.96 Hz, 10.6 kHz | 99.72, 4.19 Hz, 13.0 kHz | 99.58, 0.77 Hz, 10.4 kHz | 99.85, 5.28 Hz, 13.0 kHz |
+| AP gain, high-pass, low-pass | 113.8, 340 Hz, 9.15 kHz | 112.3, 291 Hz, 8.06 kHz | 115.9, 395 Hz, 9.05 kHz | 112.3, 275 Hz, 7.88 kHz | 116.5, 423 Hz, 8.98 kHz |
+| Input noise density | 70.9 nV/√Hz | 66.9 nV/√Hz | 76.7 nV/√Hz | 65.7 nV/√Hz | 76.9 nV/√Hz |
+| Held gain | 1.012 | 1.007 | 1.023 | 1.007 | 1.024 |
+| Step and ramp slopes | 0.1004, 0.02508 V/us | 0.0878, 0.02189 V/us | 0.1149, 0.02881 V/us | 0.0883, 0.02202 V/us | 0.1140, 0.02869 V/us |
+| Comparator trip point and delay | 4.68 mV, 241 ns | 1.98 mV, 232 ns | 6.76 mV, 270 ns | 2.00 mV, 231 ns | 6.43 mV, 269 ns |
+
+These come from `signoff sim signoff/dawrel.toml model` at each corner, one at a time. The
+gains are the mid-band gains of a first-order band fitted to each response, not its peak.
+The AP band's corners are close enough that such a band loses about 0.3 dB at its centre,
+so its gain of 113.8 (41.1 dB at tt) lies above the response's peak. The comparator's trip point is its static offset
+without mismatch, which moves with the input pair's skew.
+
+Two records too long for CI run on the model with the tt parameters, as make targets:
+
+| Record | Command | Result |
+|---|---|---|
+| 2048 codes of a 4.16 mV sine at 1005.9 Hz, AP mode | `make model-spectrum` | SNDR 46.8 dB, ENOB 7.48, largest other bin −69.7 dBFS |
+| Code transfer over the whole range | `make model-transfer` | no missing code, DNL within ±0.21 LSB except code 1 (−0.59 LSB), INL within ±0.59 LSB |
+
+Code 1 is narrow because the comparator's delay, counted from its static trip, is 1.54
+clocks, while counting starts two clocks into the ramp. The model's converter is linear,
+so near the ends of the range its codes can differ from the transistors' by about half an
+LSB (the design notes give the detail).
+
+## Controller
+
+The controller is checked three ways. The logic bench (tests/logic/channel_logic_tb.sv,
+`make logic-bench`) runs it inside the model with nominal, noise-free parameters and
+checks the outputs three times a clock against the frame table, SETTLE after reset and
+after each change of MODE, VALID, and every code from 0 to 255 against the code that the
+model's input asks for, including an input beyond full scale with no trip. The reset test
+(`make reset-bench`) fails on any unknown output after reset, on the RTL and on a generic
+gate netlist. The flow bench (`make flow-bench`, scripts in flow/) takes rtl/controller.sv
+through the stock OpenROAD flow for sky130hd at 6.4 MHz, with slow (ss, 100 C, 1.60 V)
+and fast (ff, −40 C, 1.95 V) Liberty, and times the routed layout one corner at a time
+with a 5% derate.
+
+| Figure | Value | From |
+|---|---|---|
+| Flip-flops, instances (with fill and taps) | 42, 685 | routed |
+| Die | 73.5 um square | routed |
+| Worst setup slack, slow and fast | 30.7 ns, 31.1 ns | routed |
+| Worst hold slack, slow and fast | 0.157 ns, 0.112 ns | routed |
+| Longest register path at slow | 5.9 ns | routed |
+
+The setup slack is set by the 31.25 ns bound on the asynchronous inputs (rst_n, mode and
+comp), each of which meets two flip-flops first. The kit has no 1.98 V fast view, so the
+fast corner is at 1.95 V. The routed netlist is not simulated, and the controller has no
+LVS of its own.
 
 ## LNA core layout
 
@@ -134,3 +236,14 @@ the same proportion, so the gain is 0.03 to 0.07 dB above the schematic's. The c
 couplings (GP to OUTP, GN to OUTN) are the wiring alone. The design notes give the detail.
 
 ![LNA core layout](plots/lna_layout.png)
+
+## Plots
+
+The LNA's response and the channel's codes come from `make plots`, which runs lfp, ap and
+channel at tt with the extracted LNA core. The spectrum comes from `make model-spectrum`.
+
+![LNA response in both bands](plots/lna_response.png)
+
+![Channel codes of a 4 mV sine at tt](plots/channel_codes.png)
+
+![SNDR spectrum from the model](plots/model_spectrum.png)
