@@ -1,8 +1,6 @@
 #!/usr/bin/env python3
 import math
-import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -14,7 +12,7 @@ sys.path.insert(0, str(ROOT / "measure"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 from sndr import SndrError, fit_sine, read_codes, select  # noqa: E402
-from trim import ERRORS, expand  # noqa: E402
+from trim import BenchError, cpu_seconds, expand, run_ngspice, signoff_environment  # noqa: E402
 
 LFP_DECK = ROOT / "benches" / "lfp.sp"
 AP_DECK = ROOT / "benches" / "ap.sp"
@@ -57,10 +55,6 @@ PARAMETERS = ["lfp_gain", "lfp_hp_hz", "lfp_lp_hz", "ap_gain", "ap_hp_hz", "ap_l
               "lna_offset_v", "th_gain", "th_offset_v", "step_slope_v_per_us", "ramp_slope_v_per_us",
               "cmp_offset_v", "cmp_delay_ns"]
 FIGURE = re.compile(r"(?m)^(\w+) = (\S+)\s*$")
-
-
-class BenchError(RuntimeError):
-    pass
 
 
 # DECKS
@@ -215,16 +209,7 @@ def comparator_deck(header, netlist, common_modes, vdd):
 
 # RUNS
 def simulate(name, text, folder):
-    path = folder / f"{name}.sp"
-    path.write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    output = log.read_text(errors="replace")
-    failed = ERRORS.search(output)
-    if done.returncode or failed:
-        reason = failed[0].strip() if failed else f"exit code {done.returncode}"
-        raise BenchError(f"ngspice failed in {name}: {reason}; see {log}")
+    output = run_ngspice(name, text, folder)
     return dict((key, float(value)) for key, value in FIGURE.findall(output))
 
 
@@ -440,19 +425,11 @@ def gain_error(model_db, transistors_db):
     return abs(model_db - transistors_db)
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"error: run through signoff, which sets SIGNOFF_DIR, _HEADER, _NETLIST and _VDD ({error})",
-              file=sys.stderr)
+        folder, header, netlist, vdd = signoff_environment()
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 1
 
     def timed(name, text):

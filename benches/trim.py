@@ -75,17 +75,23 @@ def trim_deck(code, header, netlist):
 
 
 # RUNS
-def simulate(code, folder, header, netlist):
-    deck = folder / f"code{code}.sp"
-    deck.write_text(trim_deck(code, header, netlist))
-    log = folder / f"code{code}.log"
+def run_ngspice(name, text, folder):
+    """Runs one deck in the run folder, and returns its log's text."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    log = folder / f"{name}.log"
     with open(log, "w") as out:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
-    text = log.read_text(errors="replace")
-    failed = ERRORS.search(text)
+    output = log.read_text(errors="replace")
+    failed = ERRORS.search(output)
     if done.returncode or failed:
         reason = failed[0].strip() if failed else f"exit code {done.returncode}"
-        raise BenchError(f"ngspice failed at code {code}: {reason}; see {log}")
+        raise BenchError(f"ngspice failed in {name}: {reason}; see {log}")
+    return output
+
+
+def simulate(code, folder, header, netlist):
+    run_ngspice(f"code{code}", trim_deck(code, header, netlist), folder)
     return folder / f"code{code}.txt"
 
 
@@ -107,14 +113,20 @@ def cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
+def signoff_environment():
+    """The run folder, header, netlist and supply that signoff gives a command bench."""
+    try:
+        return (Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                float(os.environ["SIGNOFF_VDD"]))
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"run through signoff, which sets SIGNOFF_DIR, _HEADER, _NETLIST and _VDD ({error})") from None
+
+
 def main():
     try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"error: run through signoff, which sets SIGNOFF_DIR, _HEADER, _NETLIST and _VDD ({error})",
-              file=sys.stderr)
+        folder, header, netlist, vdd = signoff_environment()
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 1
 
     def measure(code):

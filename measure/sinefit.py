@@ -7,6 +7,9 @@ import sys
 
 import numpy as np
 
+from sndr import SndrError, finite_vector
+from sndr import fit_sine as fit_values
+
 MIN_CODES = 20
 SIGNALS = ["trk", "valid"] + [f"data{bit}" for bit in range(7, -1, -1)]
 
@@ -40,20 +43,18 @@ def fit_sine(times, codes, frequency=1e3, t0=0.0, ideal_amplitude=102.4):
     if not frequency > 0 or not ideal_amplitude > 0:
         raise SineFitError("frequency and ideal amplitude must be positive")
 
-    angle = 2 * math.pi * frequency * (times - t0)
-    basis = np.column_stack([np.ones_like(angle), np.sin(angle), np.cos(angle)])
-    (offset, in_phase, quadrature), _, rank, _ = np.linalg.lstsq(basis, codes, rcond=None)
-    if rank < 3:
-        raise SineFitError("the sample times do not resolve a sine at this frequency")
-    residual = codes - basis @ np.array([offset, in_phase, quadrature])
+    try:
+        fit = fit_values(times, codes, frequency, t0, min_samples=MIN_CODES)
+    except SndrError as error:
+        raise SineFitError(str(error)) from None
 
     return SineFit(
-        amplitude_ratio=float(in_phase / ideal_amplitude),
-        amplitude=float(math.hypot(in_phase, quadrature)),
-        phase=float(math.atan2(quadrature, in_phase)),
-        offset=float(offset),
-        residual_lsb=float(np.sqrt(np.mean(residual**2))),
-        count=int(codes.size),
+        amplitude_ratio=float(fit.amplitude * math.cos(fit.phase) / ideal_amplitude),
+        amplitude=fit.amplitude,
+        phase=fit.phase,
+        offset=fit.offset,
+        residual_lsb=fit.residual_rms,
+        count=fit.count,
     )
 
 
@@ -61,14 +62,9 @@ def _finite_vector(values, what):
     if values is None:
         raise SineFitError(f"no {what}")
     try:
-        vector = np.asarray(values, dtype=float)
-    except (TypeError, ValueError) as error:
-        raise SineFitError(f"{what} are not numbers: {error}") from None
-    if vector.ndim != 1 or vector.size == 0:
-        raise SineFitError(f"no {what}")
-    if not np.all(np.isfinite(vector)):
-        raise SineFitError(f"{what} hold NaN or infinite values")
-    return vector
+        return finite_vector(values, what)
+    except SndrError as error:
+        raise SineFitError(str(error)) from None
 
 
 # WRDATA DECODING

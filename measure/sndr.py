@@ -31,8 +31,8 @@ class SineFit:
 # SINE FIT
 # Three parameters at a known frequency: offset, in-phase and quadrature terms.
 def fit_sine(times, values, frequency, t0=0.0, min_samples=MIN_SAMPLES):
-    times = _finite_vector(times, "sample times")
-    values = _finite_vector(values, "values")
+    times = finite_vector(times, "sample times")
+    values = finite_vector(values, "values")
     if times.size != values.size:
         raise SndrError(f"{times.size} sample times for {values.size} values")
     if values.size < min_samples:
@@ -59,7 +59,7 @@ def fit_sine(times, values, frequency, t0=0.0, min_samples=MIN_SAMPLES):
     )
 
 
-def _finite_vector(values, what):
+def finite_vector(values, what):
     try:
         vector = np.asarray(values, dtype=float)
     except (TypeError, ValueError) as error:
