@@ -28,67 +28,25 @@ module channel_logic_tb;
   channel_model dut (.*);
 
   // PARAMETERS
-  // The bench reads the model's own file, so the codes that it expects follow the
-  // same values.
-  real lfp_gain, ap_gain, lfp_hp_hz, ap_hp_hz, noise_v_per_rthz, lna_offset_v;
-  real th_gain, th_offset_v, step_slope_v_per_us, ramp_slope_v_per_us;
-  real cmp_offset_v, cmp_delay_ns;
+  // Taken from the model once it has read its file, so the codes that the bench expects
+  // follow the same values.
   real lsb_v, step_v, delay_clocks;
 
   task automatic read_parameters();
-    string path, line;
-    logic [8*32-1:0] name;
-    real value;
-    int fd, found, setup_failures;
-
-    if (!$value$plusargs("params=%s", path)) $fatal(1, "logic bench: no +params=FILE");
-    fd = $fopen(path, "r");
-    if (fd == 0) $fatal(1, "logic bench: cannot open %s", path);
-
-    found = 0;
-    setup_failures = 0;
-    while ($fgets(line, fd) != 0) begin
-      if (line.len() == 0 || line.substr(0, 0) == "#" || line == "\n") continue;
-      name = 0;
-      if ($sscanf(line, "%s %f", name, value) != 2) continue;
-      found++;
-      if (name == "lfp_gain") lfp_gain = value;
-      else if (name == "ap_gain") ap_gain = value;
-      else if (name == "lfp_hp_hz") lfp_hp_hz = value;
-      else if (name == "ap_hp_hz") ap_hp_hz = value;
-      else if (name == "noise_v_per_rthz") noise_v_per_rthz = value;
-      else if (name == "lna_offset_v") lna_offset_v = value;
-      else if (name == "th_gain") th_gain = value;
-      else if (name == "th_offset_v") th_offset_v = value;
-      else if (name == "step_slope_v_per_us") step_slope_v_per_us = value;
-      else if (name == "ramp_slope_v_per_us") ramp_slope_v_per_us = value;
-      else if (name == "cmp_offset_v") cmp_offset_v = value;
-      else if (name == "cmp_delay_ns") cmp_delay_ns = value;
-      else found--;
-    end
-    $fclose(fd);
-
-    if (found != 12) begin
-      setup_failures++;
-      $display("FAIL %s gives %0d of the 12 values that the bench reads", path, found);
-    end
+    wait (dut.loaded);
 
     // Noise or a high-pass corner near the run's length would move codes off their
     // centres, so such a file stops the run.
-    if (noise_v_per_rthz != 0.0 || lfp_hp_hz > 1e-3 || ap_hp_hz > 1e-3) begin
-      setup_failures++;
-      $display("FAIL %s has noise or a high-pass corner above 1 mHz", path);
-    end
-
-    if (setup_failures > 0) begin
-      $display("failures = %0d", setup_failures);
+    if (dut.noise_v_per_rthz != 0.0 || dut.lfp_hp_hz > 1e-3 || dut.ap_hp_hz > 1e-3) begin
+      $display("FAIL the parameters have noise or a high-pass corner above 1 mHz");
+      $display("failures = 1");
       $display("checks = 0");
-      $fatal(1, "logic bench cannot run on %s", path);
+      $fatal(1, "logic bench cannot run on these parameters");
     end
 
-    lsb_v = ramp_slope_v_per_us * 1e-3 * Period;
-    step_v = step_slope_v_per_us * 1e-3 * Period * StepClocks;
-    delay_clocks = cmp_delay_ns / Period;
+    lsb_v = dut.ramp_slope_v_per_us * 1e-3 * Period;
+    step_v = dut.step_slope_v_per_us * 1e-3 * Period * StepClocks;
+    delay_clocks = dut.cmp_delay_ns / Period;
   endtask
 
   // CODES ASKED BY THE INPUT
@@ -96,8 +54,8 @@ module channel_logic_tb;
   // The position is counted in ramp clocks from the ramp's first edge.
   function automatic real trip_position(input real v, input logic band);
     real gain;
-    gain = band ? ap_gain : lfp_gain;
-    return (th_gain * (gain * v + lna_offset_v) + th_offset_v + step_v - cmp_offset_v) / lsb_v
+    gain = band ? dut.ap_gain : dut.lfp_gain;
+    return (dut.th_gain * (gain * v + dut.lna_offset_v) + dut.th_offset_v + step_v - dut.cmp_offset_v) / lsb_v
         + delay_clocks;
   endfunction
 
@@ -115,9 +73,9 @@ module channel_logic_tb;
     real low, x, gain;
     low = m < delay_clocks ? delay_clocks : m;
     x = (low + m + 1.0) / 2.0;
-    gain = band ? ap_gain : lfp_gain;
-    return (((x - delay_clocks) * lsb_v - step_v + cmp_offset_v - th_offset_v) / th_gain
-        - lna_offset_v) / gain;
+    gain = band ? dut.ap_gain : dut.lfp_gain;
+    return (((x - delay_clocks) * lsb_v - step_v + dut.cmp_offset_v - dut.th_offset_v) / dut.th_gain
+        - dut.lna_offset_v) / gain;
   endfunction
 
   // The synchroniser's two clocks are subtracted, so a fall in ramp clock m gives code m,

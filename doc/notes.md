@@ -886,8 +886,8 @@ Failures met while drawing, each with its fix:
 The logic bench (tests/logic/channel_logic_tb.sv, `make logic-bench`, sign-off bench
 logic) runs the controller inside the channel model with tests/cases/logic_params.txt, a
 test input with nominal values, no noise or offsets, a comparator delay of 90 ns and
-high-pass corners of 1 uHz, so that a DC input converts. The bench reads the same file and
-works out, for every input, the ramp clock in which COMP must fall and the code that
+high-pass corners of 1 uHz, so that a DC input converts. The bench takes the parameters from
+the model once it has read them, and works out, for every input, the ramp clock in which COMP must fall and the code that
 follows. Each checked input sits at the centre of its code's part of a clock, so the
 expected code is never in doubt.
 
