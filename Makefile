@@ -123,9 +123,22 @@ reset-bench: $(BUILD)/controller_reset_tb.vvp $(BUILD)/controller_reset_tb_gates
 	@$(VVP) -n $(BUILD)/controller_reset_tb.vvp
 	@$(VVP) -n $(BUILD)/controller_reset_tb_gates.vvp
 
-# The controller around the channel model, on a nominal parameter file of its own.
+# The controller around the channel model, on nominal parameter files of its own, once with
+# the comparator's shortest delay and once with its longest. Each run's figures are printed
+# under its delay, and failures and checks are the sums, which need both runs' lines.
+LOGIC_DELAYS := shortest longest
+
 logic-bench: $(BUILD)/channel_logic_tb.vvp
-	@$(VVP) -n $< +params=tests/cases/logic_params.txt
+	@status=0; \
+	for delay in $(LOGIC_DELAYS); do \
+		$(VVP) -n $< +params=tests/cases/logic_params_$${delay}_delay.txt > $(BUILD)/logic_$$delay.log 2>&1 || status=1; \
+		grep '^FAIL' $(BUILD)/logic_$$delay.log; \
+		sed -n "s/^\(failures\|checks\|codes\) = /\1_$${delay}_delay = /p" $(BUILD)/logic_$$delay.log; \
+	done; \
+	awk '/^failures = /{failures += $$3; runs++} /^checks = /{checks += $$3; counted++} \
+		END {if (runs != $(words $(LOGIC_DELAYS)) || counted != $(words $(LOGIC_DELAYS))) exit 1; print "failures = " failures; print "checks = " checks}' \
+		$(LOGIC_DELAYS:%=$(BUILD)/logic_%.log) || status=1; \
+	exit $$status
 
 # STOCK FLOW
 # The controller through OpenROAD-flow-scripts at 6.4 MHz, in build/flow, printed as

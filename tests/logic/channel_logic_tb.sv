@@ -68,11 +68,13 @@ module channel_logic_tb;
   endfunction
 
   // The input whose fall lands in the middle of the part of ramp clock m that a trip
-  // can reach.
+  // can reach. A fall needs a crossing after the ramp's first edge, so a delay of m + 1
+  // clocks or more leaves code m out of reach. Such an input is put half a clock before
+  // the ramp, where COMP is already low and the code is 0.
   function automatic real centre(input int m, input logic band);
     real low, x, gain;
     low = m < delay_clocks ? delay_clocks : m;
-    x = (low + m + 1.0) / 2.0;
+    x = m + 1.0 > delay_clocks ? (low + m + 1.0) / 2.0 : delay_clocks - 0.5;
     gain = band ? dut.ap_gain : dut.lfp_gain;
     return (((x - delay_clocks) * lsb_v - step_v + dut.cmp_offset_v - dut.th_offset_v) / dut.th_gain
         - dut.lna_offset_v) / gain;
