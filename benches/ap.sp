@@ -72,5 +72,16 @@ setplot noise2
 let gain_mid = 10^(ac1.gain_peak_db/20)
 let noise_uvrms = 1e6*onoise_total/gain_mid
 echo "noise_uvrms = $&noise_uvrms"
+
+* PEAKING
+* The band's highest gain over the LFP gain at 1 kHz, the C1/C2 mid-band, from a second
+* operating point in the LFP band.
+alter vmode = 0
+op
+ac lin 1 1k 1k
+let lfp_gain_1k_db = db(v(xafe.outp) - v(xafe.outn))
+let peaking_db = ac1.gain_peak_db - lfp_gain_1k_db
+echo "lfp_gain_1k_db = $&lfp_gain_1k_db"
+echo "peaking_db = $&peaking_db"
 .endc
 .end

@@ -64,7 +64,10 @@ if gain_1k_db lt 30 or hp_hz lt 1e-6
   echo "lfp: measure failed"
   quit 1
 end
+* The band's highest gain over its gain at 1 kHz, the C1/C2 mid-band.
+let peaking_db = gain_peak_db - gain_1k_db
 echo "gain_1k_db = $&gain_1k_db"
 echo "hp_hz = $&hp_hz"
+echo "peaking_db = $&peaking_db"
 .endc
 .end
