@@ -884,9 +884,12 @@ Failures met while drawing, each with its fix:
 ## The logic bench around the model
 
 The logic bench (tests/logic/channel_logic_tb.sv, `make logic-bench`, sign-off bench
-logic) runs the controller inside the channel model with tests/cases/logic_params.txt, a
-test input with nominal values, no noise or offsets, a comparator delay of 90 ns and
-high-pass corners of 1 uHz, so that a DC input converts. The bench takes the parameters from
+logic) runs the controller inside the channel model twice, with
+tests/cases/logic_params_shortest_delay.txt and logic_params_longest_delay.txt. These are
+test inputs with nominal values, no noise or offsets and high-pass corners of 1 uHz, so
+that a DC input converts, and a comparator delay of zero and of two whole clocks. The
+comparator measures 231 to 270 ns on transistors (model bench), and its budget allows up to
+two clocks at any corner (see The comparator's delay in the logic bench, below). The bench takes the parameters from
 the model once it has read them, and works out, for every input, the ramp clock in which COMP must fall and the code that
 follows. Each checked input sits at the centre of its code's part of a clock, so the
 expected code is never in doubt.
@@ -1119,6 +1122,9 @@ code 1 spans 0.46 LSB. The transistor channel was not run across that edge.
 
 ### The circuit fault on the model
 
+This section records how the fault was first aimed. It now fails lfp_gain instead (see
+The fault mix, below).
+
 c2_two_units (tests/faults/c2_two_units.patch) draws C2P and C2N as two units each in the
 layout script: the outer unit of the C2 row and the dummy beside it, with their plates
 joined. The extracted feedback capacitance doubles, and the model takes its gain from the
@@ -1133,3 +1139,55 @@ The faulted run is `make gds` and the model bench at tt on a copy of the project
 folder, with the patch applied. model_gain (39 to 41 dB) fails there, so the fault has
 `fails = "spec:model_gain"`. The fault check of `signoff run` was not run, nor the faulted
 copy at the other corners.
+
+## The comparator's delay in the logic bench
+
+The first logic bench gave the model's comparator 90 ns, where the comparator measures 231
+to 270 ns (model bench, schematic, five corners), about 1.5 clocks. The bench now runs
+once with no delay and once with two whole clocks (312.5 ns), the longest that the
+comparator's budget allows at any corner. `make logic-bench` prints each run's figures
+under its delay and sums failures and checks, and it fails unless both runs print them.
+
+With two clocks of delay a fall in ramp clock m needs a crossing m − 2 clocks into the
+ramp, so codes 0 and 1 can only come from an input whose crossing lies before the ramp,
+and such an input reads 0. The bench first asked for code 1 with its crossing exactly at
+the ramp's first edge, where the model's decision is already low, and read two failures
+(frame 6: COMP low before the ramp, code 0 against 2). An input asked for a code that the
+delay leaves out of reach is now put half a clock before the ramp, where the code must be 0.
+
+| Run | Model and controller | failures | checks |
+|---|---|---|---|
+| `make -s logic-bench`, no delay | as built | 0 | 547,651 |
+| the same, two clocks | as built | 0 | 547,651 |
+| the same, both delays | count_from_ramp_start applied | 1,050,027 | 1,095,302 |
+| the same, both delays | scratch controller that stops watching COMP at the frame's last clock | 19,230 | 1,095,302 |
+
+All four are RTL runs around the model. The last row is a scratch change that loses the
+trips of ramp clocks 254 and 255 (design review R10), and it fails at both delays.
+
+## The fault mix
+
+The channel's configuration plants six faults, each aimed at the shortest bench that
+catches it, because a fault reruns its row at every corner.
+
+| Fault | Patches | Kind | Fails | Bench |
+|---|---|---|---|---|
+| follower_body_to_ground | spice/bias.spice | netlist | ap_highpass | ap |
+| lna_on_comparator_bias | spice/afe.spice | netlist | ap_lowpass | ap |
+| c2_two_units | layout/lna.py | layout | lfp_gain | lfp |
+| follower_without_deep_nwell | layout/lna.py | layout | LVS of lna | (lna configuration) |
+| count_from_ramp_start | rtl/controller.sv | logic | logic_bench | logic |
+
+lna_on_comparator_bias crosses the bias lines of the LNA and the comparator in the analog
+top, which stays a schematic when every block is drawn. The OTA then runs from the
+comparator's 0.5 uA and every current in it halves. On a patched copy the ap bench read
+lp_hz 4.86 to 5.77 kHz over the four ends at tt and 4.55 to 5.41 kHz at ss_cold (ap, tt and
+ss_cold, extracted LNA), against 8.5 kHz and 7.8 kHz at the worst end without it, so
+ap_lowpass fails at 70 C and 1.62 V. The model takes its LNA band from the same circuit,
+so its low-pass corners move with it, and its agreement with the transistors does not.
+
+c2_two_units first failed model_gain, which reran the whole model bench at every corner.
+The lfp bench sees the same halved gain in seconds: on a patched copy it read
+gain_1k_db 33.93 to 33.97 dB over the four ends at tt (lfp, extracted LNA), so the fault now
+fails lfp_gain.
+
