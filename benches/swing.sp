@@ -57,6 +57,8 @@ foreach order 2 3 4 5 6 7 8 9 10
   let harmonics = harmonics + 4 * (mean(out * sin($order * phase))^2 + mean(out * cos($order * phase))^2)
 end
 let thd_pct = 100 * sqrt(harmonics) / fundamental
+let hd2_pct = 100 * 2 * sqrt(mean(out * sin(2 * phase))^2 + mean(out * cos(2 * phase))^2) / fundamental
+let hd3_pct = 100 * 2 * sqrt(mean(out * sin(3 * phase))^2 + mean(out * cos(3 * phase))^2) / fundamental
 * Output common mode over the swing: its worst distance from VCM.
 let cm = 1000 * ((v(xafe.outp) + v(xafe.outn)) / 2 - v(xafe.vcm))
 let cm_swing_mv = vecmax(abs(cm))
@@ -66,6 +68,8 @@ let gain_change_db = abs(db(large_gain) - db(ac1.small_gain))
 echo "large_signal_gain = $&large_gain"
 echo "gain_change_db = $&gain_change_db"
 echo "thd_pct = $&thd_pct"
+echo "hd2_pct = $&hd2_pct"
+echo "hd3_pct = $&hd3_pct"
 echo "cm_rest_mv = $&op1.cm_rest_mv"
 echo "cm_rest_abs_mv = $&cm_rest_abs_mv"
 echo "cm_swing_mv = $&cm_swing_mv"
