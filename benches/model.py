@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import dataclasses
 import math
 import re
 import subprocess
@@ -11,11 +12,14 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "measure"))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import sinefit  # noqa: E402
+import trim  # noqa: E402
 from sndr import SndrError, fit_sine, read_codes, select  # noqa: E402
 from trim import BenchError, cpu_seconds, expand, run_ngspice, signoff_environment  # noqa: E402
 
 LFP_DECK = ROOT / "benches" / "lfp.sp"
 AP_DECK = ROOT / "benches" / "ap.sp"
+SWING_DECK = ROOT / "benches" / "swing.sp"
 AFE = ROOT / "spice" / "afe.spice"
 MODEL_SOURCES = [ROOT / "rtl" / "controller.sv", ROOT / "model" / "channel_model.sv",
                  ROOT / "model" / "channel_model_tb.sv"]
@@ -40,9 +44,23 @@ CMP_SWEEP_V, CMP_COARSE_V, CMP_FINE_V = 0.03, 2e-3, 0.1e-3
 # NOISE BAND
 NOISE_LOW_HZ, NOISE_HIGH_HZ = 300.0, 5000.0
 
+# SWING RUN
+# The swing bench's stimulus and record: a full-scale 1 kHz sine in AP, four whole periods
+# from 4 ms, after the high-pass corner has settled.
+SWING_FREQUENCY = 1e3
+SWING_START, SWING_STOP, SWING_STEP = 4e-3, 8e-3, 2e-6
+SWING_MIN_GAIN = 30  # below it the run found a false operating point
+
+# AGREEMENT
+# The channel bench's stimulus at trim code 2: 4 mV at 1 kHz in LFP, zero phase at SETTLE's
+# fall, and the codes held before the change of band.
+AGREEMENT_AMPLITUDE_V = 4e-3
+AGREEMENT_FREQUENCY = 1e3
+AGREEMENT_CODE = 2
+MATCH_SECONDS = CLOCK / 2  # the hold edges of the two runs pair up within this
+AMPLITUDE_FLOOR = 1e-9  # codes; a model whose codes never move still gives a finite figure
+
 # MODEL RUNS
-GAIN_AMPLITUDE_V = 4e-3
-GAIN_FREQUENCY = 1e3
 GAIN_FRAMES = 24
 GAIN_AFTER = 200e-6  # the low-pass start-up has decayed by e^-11
 SNDR_CODES = 256
@@ -52,8 +70,8 @@ SNDR_AFTER = SNDR_SKIP_FRAMES * FRAME_CLOCKS * CLOCK
 SNDR_CODE_AMPLITUDE = 0.9 * 128
 SEED = 1
 PARAMETERS = ["lfp_gain", "lfp_hp_hz", "lfp_lp_hz", "ap_gain", "ap_hp_hz", "ap_lp_hz", "noise_v_per_rthz",
-              "lna_offset_v", "th_gain", "th_offset_v", "step_slope_v_per_us", "ramp_slope_v_per_us",
-              "cmp_offset_v", "cmp_delay_ns"]
+              "lna_offset_v", "ap_k2_per_v", "ap_k3_per_v2", "th_gain", "th_offset_v", "step_slope_v_per_us",
+              "ramp_slope_v_per_us", "cmp_offset_v", "cmp_delay_ns"]
 FIGURE = re.compile(r"(?m)^(\w+) = (\S+)\s*$")
 
 
@@ -95,6 +113,22 @@ def lna_deck(band, header, netlist):
             'echo "ap_output_noise_vrms = $&onoise_total"',
         ]
     return deck(f"{band} band of the lna for the channel model", header, netlist, circuit(source), control)
+
+
+def swing_deck(header, netlist):
+    """swing.sp's circuit with a control block that writes the differential output over whole periods."""
+    control = [
+        "ac lin 1 1k 1k",
+        "let small_gain = abs(v(xafe.outp) - v(xafe.outn))",
+        'echo "swing_small_gain = $&small_gain"',
+        f"tran {SWING_STEP:g} {SWING_STOP:g} {SWING_START:g} {SWING_STEP:g}",
+        "linearize v(xafe.outp) v(xafe.outn)",
+        "let out = v(xafe.outp) - v(xafe.outn)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata swing.txt out",
+    ]
+    return deck("ap band at full-scale swing for the channel model", header, netlist, circuit(SWING_DECK), control)
 
 
 def pwl(intervals, end):
@@ -286,6 +320,72 @@ def fit_band(frequency, gain_db, rounds=8):
     return gain, high_pass, low_pass
 
 
+# DISTORTION
+@dataclasses.dataclass(frozen=True)
+class Distortion:
+    fundamental: float  # peak amplitude, V
+    hd2: float  # peak amplitude of the second harmonic, signed as the -cos(2 psi) of a positive v^2 term
+    hd3: float  # the same for the third, as the -sin(3 psi) of a positive v^3 term
+    skew2_deg: float  # angle between each harmonic and the line of its memoryless term, 0 to 90
+    skew3_deg: float
+
+
+def harmonics(time, values, frequency, orders=(1, 2, 3)):
+    """Phasor s + jc of each harmonic, values = sum of s sin(n w t) + c cos(n w t), by correlation
+    over the whole periods of a uniformly sampled record."""
+    time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
+    if time.ndim != 1 or time.shape != values.shape or time.size < 3:
+        raise BenchError("the record needs matching columns of time and values")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(values))):
+        raise BenchError("the record holds NaN or infinite values")
+    step = time[1] - time[0]
+    if not step > 0 or np.any(np.abs(np.diff(time) - step) > 1e-6 * step):
+        raise BenchError("the record is not uniformly sampled")
+    periods = math.floor((time[-1] - time[0]) * frequency + 1e-6)
+    keep = time < time[0] + periods / frequency - step / 2
+    if periods < 1 or np.count_nonzero(keep) <= 2 * max(orders) * periods:
+        raise BenchError(f"the record spans {periods} periods of {frequency:g} Hz at {step:g} s, too few to read "
+                         f"harmonic {max(orders)}")
+    angle = 2 * math.pi * frequency * time[keep]
+    return [complex(2 * np.mean(values[keep] * np.sin(order * angle)), 2 * np.mean(values[keep] * np.cos(order * angle)))
+            for order in orders]
+
+
+def distortion(time, values, frequency):
+    """The fundamental and the second and third harmonics, each harmonic with its whole amplitude
+    and the sign of its part along the term that a memoryless polynomial would give."""
+    first, second, third = harmonics(time, values, frequency)
+    if not abs(first) > 0:
+        raise BenchError("the record has no fundamental")
+    lead2 = np.angle(second) - 2 * np.angle(first)
+    lead3 = np.angle(third) - 3 * np.angle(first)
+    along2, along3 = -math.sin(lead2), -math.cos(lead3)  # parts along -cos(2 psi) and -sin(3 psi)
+    return Distortion(
+        fundamental=abs(first),
+        hd2=math.copysign(abs(second), along2),
+        hd3=math.copysign(abs(third), along3),
+        skew2_deg=math.degrees(math.acos(min(1.0, abs(along2)))),
+        skew3_deg=math.degrees(math.acos(min(1.0, abs(along3)))),
+    )
+
+
+def polynomial(measured):
+    """ap_k2_per_v and ap_k3_per_v2 of out = v + k2 v^2 + k3 v^3 that give the measured harmonics.
+
+    For v = A sin(psi), k2 v^2 gives -(k2 A^2 / 2) cos(2 psi) and k3 v^3 gives (3 k3 A^3 / 4) sin(psi)
+    and -(k3 A^3 / 4) sin(3 psi), so the fundamental is A + 3 hd3.
+    """
+    linear = measured.fundamental - 3 * measured.hd3
+    if not linear > 0:
+        raise BenchError(f"the third harmonic ({measured.hd3:.4g} V) leaves no linear amplitude")
+    return 2 * measured.hd2 / linear**2, 4 * measured.hd3 / linear**3
+
+
+def read_swing(path):
+    columns = read_table(path, ["time", "out"])
+    return columns["time"], columns["out"]
+
+
 # CONVERTER
 def read_converter(path):
     columns = read_table(path, ["time", "holdp", "holdn", "comp", "outp", "outn"])
@@ -421,8 +521,98 @@ def code_gain(parameters, frequency):
     return lna * parameters["th_gain"] / (parameters["ramp_slope_v_per_us"] * CLOCK * 1e6)
 
 
-def gain_error(model_db, transistors_db):
-    return abs(model_db - transistors_db)
+# AGREEMENT
+def same_frames(reference, times, codes):
+    """The model's codes whose hold edges pair up with the reference hold edges, all counted from
+    SETTLE's fall."""
+    times, codes = np.asarray(times, dtype=float), np.asarray(codes)
+    picked = []
+    for at in reference:
+        index = np.flatnonzero(np.abs(times - at) < MATCH_SECONDS)
+        if index.size != 1:
+            raise BenchError(f"the model has {index.size} hold edges within half a clock of {at * 1e6:.3f} us "
+                             "after SETTLE's fall, not one")
+        picked.append(index[0])
+    return times[picked], codes[picked]
+
+
+def amplitude_ratio_db(model_amplitude, transistors_amplitude):
+    """Model over transistors, signed."""
+    return 20 * math.log10(max(model_amplitude, AMPLITUDE_FLOOR) / max(transistors_amplitude, AMPLITUDE_FLOOR))
+
+
+def gain_error(ratio_db):
+    return abs(ratio_db)
+
+
+def run_channel(folder, header, netlist, vdd):
+    """The channel bench's run at trim code 2: its hold edges and codes in LFP."""
+    samples = sinefit.read_wrdata(trim.simulate(AGREEMENT_CODE, folder, header, netlist), vdd, before=trim.LFP_END)
+    if not samples:
+        raise BenchError("the transistor channel gave no valid code")
+    return np.array([time for time, _ in samples]), np.array([code for _, code in samples])
+
+
+def compare(transistor_times, transistor_codes, model_times, model_codes):
+    """Both sine fits on the same frames, each with its phase at SETTLE's fall. The model's times
+    count from that fall, the transistors' from the start of their run."""
+    model_times, model_codes = same_frames(transistor_times - trim.SETTLE_FALL, model_times, model_codes)
+    transistors = sinefit.fit_sine(transistor_times, transistor_codes, AGREEMENT_FREQUENCY, t0=trim.SETTLE_FALL)
+    model = sinefit.fit_sine(model_times, model_codes, AGREEMENT_FREQUENCY, t0=0.0)
+    return transistors, model
+
+
+# BLOCK RUNS
+def block_parameters(folder, header, netlist, vdd, timed):
+    """The model's parameters from the block runs at the corner, and what the runs measured on the way."""
+    lfp = timed("lfp", lna_deck("lfp", header, netlist))
+    ap = timed("ap", lna_deck("ap", header, netlist))
+    lfp_response = read_response(folder / "lfp_ac.txt")
+    ap_response = read_response(folder / "ap_ac.txt")
+    lfp_gain, lfp_hp, lfp_lp = fit_band(*lfp_response)
+    ap_gain, ap_hp, ap_lp = fit_band(*ap_response)
+    output_noise = figure(ap, "ap_output_noise_vrms", "ap")
+    offsets = [figure(lfp, "lfp_output_offset_v", "lfp"), figure(ap, "ap_output_offset_v", "ap")]
+
+    swing = timed("swing", swing_deck(header, netlist))
+    small_gain = figure(swing, "swing_small_gain", "swing")
+    if small_gain < SWING_MIN_GAIN:
+        raise BenchError(f"the swing run's gain is {small_gain:.3g}, so its operating point is not the working one")
+    measured = distortion(*read_swing(folder / "swing.txt"), SWING_FREQUENCY)
+    k2, k3 = polynomial(measured)
+
+    timed("converter", converter_deck(header, netlist))
+    frames = measure_frames(read_converter(folder / "converter.txt"), vdd)
+    timed("comparator", comparator_deck(header, netlist, [frame["common"] for frame in frames], vdd))
+    cmp_offsets = [comparator_trip(folder / f"comparator{number}.txt") for number in range(len(frames))]
+
+    # The model has one offset for both bands, so it takes the mean of the two.
+    parameters = {
+        "lfp_gain": lfp_gain, "lfp_hp_hz": lfp_hp, "lfp_lp_hz": lfp_lp,
+        "ap_gain": ap_gain, "ap_hp_hz": ap_hp, "ap_lp_hz": ap_lp,
+        "noise_v_per_rthz": white_density(output_noise, ap_gain, ap_hp, ap_lp),
+        "lna_offset_v": float(np.mean(offsets)),
+        "ap_k2_per_v": k2, "ap_k3_per_v2": k3,
+        **converter_parameters(frames, cmp_offsets),
+    }
+    found = dict(lfp_response=lfp_response, distortion=measured, small_gain=small_gain, frames=frames,
+                 cmp_offsets=cmp_offsets)
+    return parameters, found
+
+
+def quiet(folder, parameters):
+    """A copy of the parameter file without the LNA's noise, for comparisons with ngspice's silent devices."""
+    return write_parameters(folder / "model_params_quiet.txt", {**parameters, "noise_v_per_rthz": 0.0})
+
+
+def timed_runs(folder):
+    """simulate() in the run folder, with each run's CPU time on stderr."""
+    def timed(name, text):
+        start = cpu_seconds()
+        figures = simulate(name, text, folder)
+        print(f"{name}: {cpu_seconds() - start:.0f} s of CPU", file=sys.stderr)
+        return figures
+    return timed
 
 
 def main():
@@ -431,49 +621,31 @@ def main():
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-
-    def timed(name, text):
-        start = cpu_seconds()
-        figures = simulate(name, text, folder)
-        print(f"{name}: {cpu_seconds() - start:.0f} s of CPU", file=sys.stderr)
-        return figures
+    timed = timed_runs(folder)
 
     try:
-        # LNA
-        lfp = timed("lfp", lna_deck("lfp", header, netlist))
-        ap = timed("ap", lna_deck("ap", header, netlist))
-        lfp_response = read_response(folder / "lfp_ac.txt")
-        ap_response = read_response(folder / "ap_ac.txt")
-        transistors_db = response_at(*lfp_response, GAIN_FREQUENCY)
-        lfp_gain, lfp_hp, lfp_lp = fit_band(*lfp_response)
-        ap_gain, ap_hp, ap_lp = fit_band(*ap_response)
-        output_noise = figure(ap, "ap_output_noise_vrms", "ap")
-        density = white_density(output_noise, ap_gain, ap_hp, ap_lp)
-        offsets = [figure(lfp, "lfp_output_offset_v", "lfp"), figure(ap, "ap_output_offset_v", "ap")]
-
-        # CONVERTER
-        timed("converter", converter_deck(header, netlist))
-        frames = measure_frames(read_converter(folder / "converter.txt"), vdd)
-        common_modes = [frame["common"] for frame in frames]
-        timed("comparator", comparator_deck(header, netlist, common_modes, vdd))
-        cmp_offsets = [comparator_trip(folder / f"comparator{number}.txt") for number in range(len(frames))]
-
-        # The model has one offset for both bands, so it takes the mean of the two.
-        parameters = {
-            "lfp_gain": lfp_gain, "lfp_hp_hz": lfp_hp, "lfp_lp_hz": lfp_lp,
-            "ap_gain": ap_gain, "ap_hp_hz": ap_hp, "ap_lp_hz": ap_lp,
-            "noise_v_per_rthz": density,
-            "lna_offset_v": float(np.mean(offsets)),
-            **converter_parameters(frames, cmp_offsets),
-        }
+        # BLOCKS
+        parameters, found = block_parameters(folder, header, netlist, vdd, timed)
         params = write_parameters(folder / "model_params.txt", parameters)
-
-        # MODEL
+        silent = quiet(folder, parameters)
         model = compile_model(folder)
-        run_model(model, folder, "model_gain", params, mode=0, frames=GAIN_FRAMES, amplitude=GAIN_AMPLITUDE_V,
-                  frequency=GAIN_FREQUENCY, lna=folder / "model_gain_lna.txt")
-        model_db = lna_gain_db(folder / "model_gain_lna.txt", GAIN_AMPLITUDE_V, GAIN_FREQUENCY, GAIN_AFTER)
 
+        # TRANSISTOR CHANNEL
+        start = cpu_seconds()
+        transistor_times, transistor_codes = run_channel(folder, header, netlist, vdd)
+        print(f"channel: {cpu_seconds() - start:.0f} s of CPU", file=sys.stderr)
+
+        # MODEL ON THE SAME STIMULUS
+        run_model(model, folder, "model_agreement", silent, mode=0, frames=GAIN_FRAMES,
+                  amplitude=AGREEMENT_AMPLITUDE_V, frequency=AGREEMENT_FREQUENCY,
+                  lna=folder / "model_agreement_lna.txt", codes=folder / "model_agreement_codes.txt")
+        transistors, model_fit = compare(transistor_times, transistor_codes,
+                                         *read_codes(folder / "model_agreement_codes.txt"))
+        ratio_db = amplitude_ratio_db(model_fit.amplitude, transistors.amplitude)
+        model_db = lna_gain_db(folder / "model_agreement_lna.txt", AGREEMENT_AMPLITUDE_V, AGREEMENT_FREQUENCY,
+                               GAIN_AFTER)
+
+        # SNDR IN AP, WITH NOISE AND DISTORTION
         frequency = SNDR_CYCLES / SNDR_CODES / (FRAME_CLOCKS * CLOCK)
         amplitude = SNDR_CODE_AMPLITUDE / code_gain(parameters, frequency)
         run_model(model, folder, "model_sndr", params, mode=1, frames=SNDR_SKIP_FRAMES + SNDR_CODES + 1,
@@ -481,18 +653,36 @@ def main():
         times, codes = select(*read_codes(folder / "model_sndr_codes.txt"), SNDR_AFTER, SNDR_CODES)
         fit = fit_sine(times, codes, frequency)
         sndr_db = fit.sndr_db
-    except (BenchError, SndrError) as error:
+    except (BenchError, SndrError, sinefit.SineFitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
 
     for name in PARAMETERS:
         print(f"{name} = {parameters[name]:.6g}")
-    for number, frame in enumerate(frames):
+    for number, frame in enumerate(found["frames"]):
         print(f"crossing{number}_common_mode_v = {frame['common']:.4f}")
-        print(f"comparator{number}_offset_mv = {cmp_offsets[number] * 1e3:.4f}")
-    print(f"transistors_gain_1k_db = {transistors_db:.4f}")
+        print(f"comparator{number}_offset_mv = {found['cmp_offsets'][number] * 1e3:.4f}")
+    measured = found["distortion"]
+    print(f"swing_fundamental_v = {measured.fundamental:.5f}")
+    print(f"swing_hd2_pct = {100 * measured.hd2 / measured.fundamental:.5f}")
+    print(f"swing_hd3_pct = {100 * measured.hd3 / measured.fundamental:.5f}")
+    print(f"swing_hd2_skew_deg = {measured.skew2_deg:.1f}")
+    print(f"swing_hd3_skew_deg = {measured.skew3_deg:.1f}")
+    ac_db = response_at(*found["lfp_response"], AGREEMENT_FREQUENCY)
+    print(f"ac_transistors_gain_1k_db = {ac_db:.4f}")
+    print(f"ac_model_minus_transistors_db = {model_db - ac_db:.4f}")
     print(f"gain_1k_db = {model_db:.4f}")
-    print(f"gain_error_db = {gain_error(model_db, transistors_db):.4f}")
+    print(f"agreement_codes = {transistors.count}")
+    print(f"transistors_code_amplitude = {transistors.amplitude:.4f}")
+    print(f"model_code_amplitude = {model_fit.amplitude:.4f}")
+    print(f"transistors_code_phase_deg = {math.degrees(transistors.phase):.3f}")
+    print(f"model_code_phase_deg = {math.degrees(model_fit.phase):.3f}")
+    print(f"transistors_code_offset = {transistors.offset:.3f}")
+    print(f"model_code_offset = {model_fit.offset:.3f}")
+    print(f"transistors_residual_lsb = {transistors.residual_lsb:.4f}")
+    print(f"model_residual_lsb = {model_fit.residual_lsb:.4f}")
+    print(f"gain_ratio_db = {ratio_db:.4f}")
+    print(f"gain_error_db = {gain_error(ratio_db):.4f}")
     print(f"sndr_amplitude_mv = {amplitude * 1e3:.4f}")
     print(f"sndr_frequency_hz = {frequency:.3f}")
     print(f"sndr_amplitude_codes = {fit.amplitude:.3f}")

@@ -1,4 +1,5 @@
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -6,13 +7,17 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = [ROOT / "rtl" / "controller.sv", ROOT / "model" / "channel_model.sv", ROOT / "model" / "channel_model_tb.sv"]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import model as bench  # noqa: E402
+
 CLOCK_NS = 156.25
 
 # The example of the model's own description: gain 100, no offsets, 1 LSB of ramp a clock.
 IDEAL = {
     "lfp_gain": 100, "lfp_hp_hz": 2, "lfp_lp_hz": 9000,
     "ap_gain": 100, "ap_hp_hz": 300, "ap_lp_hz": 9000,
-    "noise_v_per_rthz": 0, "lna_offset_v": 0, "th_gain": 1, "th_offset_v": 0,
+    "noise_v_per_rthz": 0, "lna_offset_v": 0, "ap_k2_per_v": 0, "ap_k3_per_v2": 0, "th_gain": 1, "th_offset_v": 0,
     "step_slope_v_per_us": 0.1, "ramp_slope_v_per_us": 0.025, "cmp_offset_v": 0, "cmp_delay_ns": 0,
 }
 LSB_V = 0.025 * CLOCK_NS * 1e-3
@@ -84,3 +89,41 @@ def test_offset_after_settle_passes_a_tiny_high_pass_corner(model, tmp_path):
     assert len(set(zero)) == 1 and len(set(raised)) == 1 and len(set(lowered)) == 1
     assert raised[0] - zero[0] == pytest.approx(2e-3 * 100 / LSB_V, abs=1)
     assert zero[0] - lowered[0] == pytest.approx(2e-3 * 100 / LSB_V, abs=1)
+
+
+# LNA POLYNOMIAL
+# A flat band (corners far outside the tone) gives v = 100 vin at each hold edge, 20 edges a
+# period of 1 kHz, so the records hold exactly the polynomial of a sampled sine.
+FLAT = {"lfp_hp_hz": 1e-6, "lfp_lp_hz": 1e9, "ap_hp_hz": 1e-6, "ap_lp_hz": 1e9}
+
+
+def lna_records(model, folder, name, mode, changes):
+    parameters = folder / f"{name}.txt"
+    parameters.write_text("".join(f"{key} {value}\n" for key, value in {**IDEAL, **FLAT, **changes}.items()))
+    output = folder / f"{name}_lna.txt"
+    subprocess.run(["vvp", "-n", str(model), f"+params={parameters}", f"+mode={mode}", "+frames=44",
+                    "+amplitude=4e-3", "+frequency=1e3", f"+lna={output}"], check=True, capture_output=True)
+    rows = np.loadtxt(output, ndmin=2)
+    return bench.distortion(rows[:, 0], rows[:, 1], 1e3)
+
+
+@pytest.mark.parametrize("k2, k3", [(0.05, -0.1), (-0.05, 0.1)])
+def test_ap_polynomial_gives_its_harmonics(model, tmp_path, k2, k3):
+    measured = lna_records(model, tmp_path, "ap", 1, {"ap_k2_per_v": k2, "ap_k3_per_v2": k3})
+    amplitude = 100 * 4e-3
+    assert measured.hd2 == pytest.approx(k2 * amplitude**2 / 2, rel=1e-3)
+    assert measured.hd3 == pytest.approx(k3 * amplitude**3 / 4, rel=1e-3)
+    assert bench.polynomial(measured) == pytest.approx((k2, k3), rel=1e-3)
+
+
+def test_ap_polynomial_keeps_each_term_at_its_order(model, tmp_path):
+    second = lna_records(model, tmp_path, "second", 1, {"ap_k2_per_v": 0.05})
+    third = lna_records(model, tmp_path, "third", 1, {"ap_k3_per_v2": 0.1})
+    assert second.hd2 > 1e-3 and abs(second.hd3) < 1e-9
+    assert third.hd3 > 1e-3 and abs(third.hd2) < 1e-9
+
+
+def test_lfp_carries_no_polynomial(model, tmp_path):
+    measured = lna_records(model, tmp_path, "lfp", 0, {"ap_k2_per_v": 0.05, "ap_k3_per_v2": 0.1})
+    assert measured.fundamental == pytest.approx(0.4, rel=1e-6)
+    assert abs(measured.hd2) < 1e-9 and abs(measured.hd3) < 1e-9

@@ -55,9 +55,123 @@ def test_response_at_reads_the_sweep_and_refuses_outside_it():
         model.response_at(frequency, gain_db, 2e6)
 
 
-@pytest.mark.parametrize("model_db, transistors_db", [(39.9, 40.2), (40.2, 39.9)])
-def test_gain_error_is_a_magnitude_either_way(model_db, transistors_db):
-    assert model.gain_error(model_db, transistors_db) == pytest.approx(0.3)
+# DISTORTION
+def polynomial_record(k2, k3, amplitude=0.5, phase=0.3, frequency=1e3, periods=4, step=2e-6):
+    time = np.arange(0, periods / frequency + step / 2, step) + 4e-3
+    v = amplitude * np.sin(2 * math.pi * frequency * time + phase)
+    return time, v + k2 * v**2 + k3 * v**3
+
+
+@pytest.mark.parametrize("k2, k3", [(0.02, -0.11), (-0.02, 0.11), (0.05, 0.0), (0.0, -0.2)])
+def test_polynomial_gives_its_harmonics_and_is_recovered(k2, k3):
+    amplitude = 0.5
+    measured = model.distortion(*polynomial_record(k2, k3, amplitude), 1e3)
+    assert measured.hd2 == pytest.approx(k2 * amplitude**2 / 2, abs=1e-9)
+    assert measured.hd3 == pytest.approx(k3 * amplitude**3 / 4, abs=1e-9)
+    assert measured.fundamental == pytest.approx(amplitude + 3 * k3 * amplitude**3 / 4, rel=1e-9)
+    assert model.polynomial(measured) == pytest.approx((k2, k3), abs=1e-7)
+
+
+def test_second_and_third_harmonics_are_not_swapped():
+    only_second = model.distortion(*polynomial_record(0.05, 0.0), 1e3)
+    only_third = model.distortion(*polynomial_record(0.0, 0.05), 1e3)
+    assert abs(only_second.hd3) < 1e-9 and only_second.hd2 > 1e-3
+    assert abs(only_third.hd2) < 1e-9 and only_third.hd3 > 1e-3
+
+
+def test_sign_follows_the_fundamental_not_the_time_origin():
+    for phase in (0.0, 1.0, 2.5, -2.0):
+        measured = model.distortion(*polynomial_record(-0.04, 0.08, phase=phase), 1e3)
+        assert measured.hd2 < 0 < measured.hd3
+        assert measured.skew2_deg == pytest.approx(0, abs=1e-4) and measured.skew3_deg == pytest.approx(0, abs=1e-4)
+
+
+def test_a_harmonic_off_its_memoryless_phase_keeps_its_whole_amplitude():
+    time = np.arange(0, 4e-3, 2e-6)
+    angle = 2 * math.pi * 1e3 * time
+    third = 0.005 * np.sin(3 * angle + math.radians(30))  # 30 degrees from a negative k3's +sin(3 psi)
+    measured = model.distortion(time, 0.5 * np.sin(angle) + third, 1e3)
+    assert measured.hd3 == pytest.approx(-0.005, rel=1e-6)
+    assert measured.skew3_deg == pytest.approx(30, abs=1e-3)
+
+
+def test_harmonics_need_whole_periods_and_a_uniform_record():
+    time, values = polynomial_record(0.0, 0.0, periods=0.6)
+    with pytest.raises(BenchError, match="0 periods"):
+        model.distortion(time, values, 1e3)
+    time, values = polynomial_record(0.0, 0.0)
+    time[100] += 1e-7
+    with pytest.raises(BenchError, match="not uniformly"):
+        model.distortion(time, values, 1e3)
+    with pytest.raises(BenchError, match="too few to read harmonic 3"):
+        model.distortion(np.arange(24) * 2e-4, np.sin(2 * math.pi * 1e3 * np.arange(24) * 2e-4), 1e3)
+    with pytest.raises(BenchError, match="no fundamental"):
+        model.distortion(np.arange(500) * 1e-5, np.zeros(500), 1e3)
+
+
+def test_swing_record_reads_the_deck_columns(tmp_path):
+    time, values = polynomial_record(0.01, -0.1)
+    path = tmp_path / "swing.txt"
+    path.write_text(" time out\n" + "".join(f"{t:.9e} {v:.9e}\n" for t, v in zip(time, values)))
+    read_time, read_values = model.read_swing(path)
+    assert model.polynomial(model.distortion(read_time, read_values, 1e3)) == pytest.approx((0.01, -0.1), abs=1e-5)
+
+
+# AGREEMENT
+def hold_edges(count, first=1):
+    """Hold edges of the channel bench's frames, counted from SETTLE's fall."""
+    return (model.HOLD * CLOCK + np.arange(first, first + count) * FRAME_CLOCKS * CLOCK)
+
+
+def sine_codes(times, amplitude, phase=0.0, offset=127.5):
+    return np.clip(np.round(offset + amplitude * np.sin(2 * math.pi * 1e3 * times + phase)), 0, 255).astype(int)
+
+
+def test_the_same_fit_on_the_same_frames_agrees():
+    transistor_times = hold_edges(21) + model.trim.SETTLE_FALL + 6e-9
+    model_times = hold_edges(24, first=0)
+    transistors, fitted = model.compare(transistor_times, sine_codes(hold_edges(21), 102.1, -0.1),
+                                        model_times, sine_codes(model_times, 102.1, -0.1))
+    assert transistors.count == fitted.count == 21
+    assert fitted.amplitude == pytest.approx(transistors.amplitude, rel=1e-9)
+    assert fitted.phase == pytest.approx(transistors.phase, abs=1e-4)  # the 6 ns of the control buffers
+    assert transistors.amplitude == pytest.approx(102.1, abs=0.5)
+    assert transistors.phase == pytest.approx(-0.1, abs=0.01)
+
+
+def test_a_model_with_a_quarter_of_the_codes_misses_by_12_db():
+    times = hold_edges(21)
+    transistors, fitted = model.compare(times + model.trim.SETTLE_FALL, sine_codes(times, 102),
+                                        times, sine_codes(times, 25.5, offset=32))
+    ratio = model.amplitude_ratio_db(fitted.amplitude, transistors.amplitude)
+    assert ratio == pytest.approx(-12.04, abs=0.1)
+    assert model.gain_error(ratio) == pytest.approx(12.04, abs=0.1)
+
+
+@pytest.mark.parametrize("model_amplitude, transistors_amplitude", [(96.0, 102.0), (102.0, 96.0)])
+def test_gain_error_is_a_magnitude_either_way(model_amplitude, transistors_amplitude):
+    ratio = model.amplitude_ratio_db(model_amplitude, transistors_amplitude)
+    assert ratio == pytest.approx(20 * math.log10(model_amplitude / transistors_amplitude))
+    assert model.gain_error(ratio) == pytest.approx(20 * math.log10(102 / 96))
+
+
+def test_a_model_whose_codes_never_move_still_gives_a_figure():
+    times = hold_edges(21)
+    transistors, fitted = model.compare(times + model.trim.SETTLE_FALL, sine_codes(times, 102),
+                                        times, np.full(times.size, 255))
+    error = model.gain_error(model.amplitude_ratio_db(fitted.amplitude, transistors.amplitude))
+    assert math.isfinite(error) and error > 100
+
+
+def test_frames_that_do_not_pair_up_fail():
+    times = hold_edges(21)
+    codes = sine_codes(times, 100)
+    with pytest.raises(BenchError, match="0 hold edges"):
+        model.same_frames(times, times[1:], codes[1:])
+    with pytest.raises(BenchError, match="0 hold edges"):
+        model.same_frames(times, times + CLOCK, codes)
+    picked_times, picked_codes = model.same_frames(times[5:8], times, codes)
+    assert list(picked_codes) == list(codes[5:8])
 
 
 def test_white_density_in_a_flat_band():
@@ -184,6 +298,19 @@ def test_garbled_lna_records_fail(tmp_path):
         model.lna_gain_db(path, 4e-3, 1e3, 0)
 
 
+def test_parameters_hold_the_polynomial():
+    assert len(model.PARAMETERS) == len(set(model.PARAMETERS)) == 16
+    assert {"ap_k2_per_v", "ap_k3_per_v2"} <= set(model.PARAMETERS)
+
+
+def test_the_quiet_copy_differs_only_in_noise(tmp_path):
+    parameters = {name: 1.0 + index for index, name in enumerate(model.PARAMETERS)}
+    lines = dict(line.split() for line in model.quiet(tmp_path, parameters).read_text().splitlines())
+    assert float(lines.pop("noise_v_per_rthz")) == 0
+    assert {name: float(value) for name, value in lines.items()} == {
+        name: value for name, value in parameters.items() if name != "noise_v_per_rthz"}
+
+
 def test_parameters_must_be_complete_and_finite(tmp_path):
     parameters = {name: 1.0 for name in model.PARAMETERS}
     del parameters["cmp_delay_ns"]
@@ -195,6 +322,13 @@ def test_parameters_must_be_complete_and_finite(tmp_path):
 
 
 # DECKS
+def test_swing_deck_reuses_the_swing_bench():
+    deck = model.swing_deck("/run/header.spice", "/run/cells.spice")
+    assert "vsp sp 0 dc 0 sin(0 2.5m 1k) ac 0.5" in deck and "vmode mode 0 {vdd}" in deck
+    assert "tran 2e-06 0.008 0.004 2e-06" in deck and "wrdata swing.txt out" in deck
+    assert deck.count(".control") == 1 and "thd_pct" not in deck
+
+
 def test_lna_decks_reuse_the_band_benches():
     for band in ("lfp", "ap"):
         deck = model.lna_deck(band, "/run/header.spice", "/run/cells.spice")
