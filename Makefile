@@ -8,7 +8,7 @@ BUILD := build
 RTL := rtl/controller.sv
 BENCHES := controller_tb controller_reset_tb controller_reset_tb_gates
 
-.PHONY: all cosim gds model test typical blocks crossings plots reset-bench logic-bench flow-bench model-spectrum model-transfer clean
+.PHONY: all cosim gds model test typical blocks crossings plots reset-bench logic-bench flow-bench model-spectrum model-transfer channel-sndr clean
 
 all: cosim gds model $(BENCHES:%=$(BUILD)/%.vvp) $(BUILD)/channel_logic_tb.vvp
 
@@ -75,6 +75,15 @@ model-transfer: model
 	signoff sim signoff/dawrel.toml model --corner tt
 	$(PYTHON) scripts/model_records.py transfer $(MODEL_RUN)/model_params.txt --model $(MODEL) \
 		--out $(BUILD)/model/transfer
+
+# LONG RECORD ON THE TRANSISTORS
+# The channel's own SNDR in AP at tt beside the model's, on the same tone and frames. About
+# 15 minutes of one thread; not in CI.
+RECORD_RUN := $(BUILD)/signoff/records/spec/channel_sndr/tt
+
+channel-sndr: cosim gds
+	signoff sim benches/records.toml channel_sndr --corner tt --out $(BUILD)/signoff/records
+	@grep ' = ' $(RECORD_RUN)/command.log
 
 # TESTS
 test: all

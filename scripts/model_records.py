@@ -10,6 +10,8 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "measure"))
 
 import model as bench  # noqa: E402
+import sinefit  # noqa: E402
+import trim  # noqa: E402
 from sndr import SndrError, fit_sine, read_codes, select  # noqa: E402
 from transfer import TransferError, linearity  # noqa: E402
 
@@ -26,6 +28,21 @@ SPECTRUM_CYCLES = 103  # coprime to 2048, near 1 kHz
 TRANSFER_FRAMES = 8192
 TRANSFER_OVERDRIVE = 1.1
 TRANSFER_SETTLE_CODES = 2  # the low-pass settles from the input's step at SETTLE's fall
+
+# CHANNEL SNDR
+# The channel bench's circuit at trim code 2, in AP from power-up, converts the model bench's
+# SNDR tone. SETTLE's fall starts the high-pass from rest, and its transient is left to decay
+# for 80 frames (4 ms, 8.5 time constants of a 340 Hz corner) before the fitted codes. A start
+# phase that cancels it would need a first-order band near the corner, and the transistor band
+# peaks there.
+CHANNEL = ROOT / "benches" / "channel.sp"
+RECORD_SKIP_FRAMES = 80
+RECORD_CODES = 128
+RECORD_CYCLES = 13  # a 256-frame period, so the 128 codes fall at distinct phases
+RECORD_CODE = 2
+RECORD_LEAD_CLOCKS = 20  # the record starts this far into the first fitted frame, before its hold edge
+RECORD_TAIL_CLOCKS = 10  # and ends after the last code's VALID
+RECORD_SIGNALS = ["trk", "valid"] + [f"data{bit}" for bit in range(7, -1, -1)]
 
 
 def read_parameters(path):
@@ -114,19 +131,104 @@ def record_transfer(model, parameters_path, folder):
     print(f"ramp_amplitude_mv = {amplitude * 1e3:.4f}")
 
 
+def record_deck(header, netlist, amplitude, frequency):
+    """The channel bench's circuit in AP from the start, with a sine of the given peak difference from
+    SETTLE's fall, written only over the fitted frames."""
+    replaced = {
+        "vsp": f"vsp sp 0 sin(0 {amplitude / 2:.6e} {frequency:.9g} {trim.SETTLE_FALL:.6g})",
+        "vsn": f"vsn sn 0 sin(0 {-amplitude / 2:.6e} {frequency:.9g} {trim.SETTLE_FALL:.6g})",
+        "vmode": "vmode mode 0 {vdd}",
+        "vtrim0": f"vtrim0 fs_trim0 0 {'{vdd}' if RECORD_CODE & 1 else 0}",
+        "vtrim1": f"vtrim1 fs_trim1 0 {'{vdd}' if RECORD_CODE & 2 else 0}",
+        "vtrim2": f"vtrim2 fs_trim2 0 {'{vdd}' if RECORD_CODE & 4 else 0}",
+    }
+    lines, found = [], []
+    for line in bench.circuit(CHANNEL):
+        word = line.split()[0].lower() if line.split() else ""
+        if word in replaced:
+            found.append(word)
+            line = replaced[word]
+        lines.append(line)
+    if sorted(found) != sorted(replaced):
+        raise bench.BenchError(f"{CHANNEL.name} holds the sources {sorted(found)}, not {sorted(replaced)} once each")
+
+    start = trim.SETTLE_FALL + RECORD_SKIP_FRAMES * FRAME + RECORD_LEAD_CLOCKS * bench.CLOCK
+    end = trim.SETTLE_FALL + (RECORD_SKIP_FRAMES + RECORD_CODES) * FRAME + RECORD_TAIL_CLOCKS * bench.CLOCK
+    saved = " ".join(f"v({name})" for name in RECORD_SIGNALS)
+    control = [
+        f"save {saved}",
+        f"tran 50n {end:.6g} {start:.6g}",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata channel_record.txt {saved}",
+    ]
+    return bench.deck(f"channel at trim code {RECORD_CODE} converting a sine in the ap band", header, netlist,
+                      lines, control)
+
+
+def fitted_codes(times, codes):
+    """The record's codes from the first fitted frame on, times from SETTLE's fall."""
+    return select(np.asarray(times, dtype=float), np.asarray(codes), RECORD_SKIP_FRAMES * FRAME, RECORD_CODES)
+
+
+def record_channel_sndr():
+    folder, header, netlist, vdd = trim.signoff_environment()
+    timed = bench.timed_runs(folder)
+    parameters, _ = bench.block_parameters(folder, header, netlist, vdd, timed)
+    bench.write_parameters(folder / "model_params.txt", parameters)
+    silent = bench.quiet(folder, parameters)
+    model = bench.compile_model(folder)
+
+    frequency = RECORD_CYCLES / 256 / FRAME
+    amplitude = bench.SNDR_CODE_AMPLITUDE / bench.code_gain(parameters, frequency)
+    timed("channel_record", record_deck(header, netlist, amplitude, frequency))
+    samples = sinefit.read_wrdata(folder / "channel_record.txt", vdd)
+    times, codes = fitted_codes([time - trim.SETTLE_FALL for time, _ in samples], [code for _, code in samples])
+
+    bench.run_model(model, folder, "model_record", silent, mode=1, frames=RECORD_SKIP_FRAMES + RECORD_CODES + 2,
+                    amplitude=f"{amplitude:.6e}", frequency=f"{frequency:.9g}", codes=folder / "model_record_codes.txt")
+    model_times, model_codes = bench.same_frames(times, *read_codes(folder / "model_record_codes.txt"))
+
+    transistors = fit_sine(times, codes, frequency)
+    fitted = fit_sine(model_times, model_codes, frequency)
+    return dict(amplitude=amplitude, frequency=frequency, transistors=transistors, model=fitted,
+                transistor_codes=codes, model_codes=model_codes)
+
+
+def print_channel_sndr(result):
+    transistors, fitted = result["transistors"], result["model"]
+    print(f"amplitude_mv = {result['amplitude'] * 1e3:.4f}")
+    print(f"frequency_hz = {result['frequency']:.3f}")
+    print(f"codes = {transistors.count}")
+    for name, fit, codes in (("transistors", transistors, result["transistor_codes"]),
+                             ("model", fitted, result["model_codes"])):
+        print(f"{name}_amplitude_codes = {fit.amplitude:.3f}")
+        print(f"{name}_offset_code = {fit.offset:.3f}")
+        print(f"{name}_residual_lsb = {fit.residual_rms:.4f}")
+        print(f"{name}_end_codes = {int(np.count_nonzero((codes == 0) | (codes == 255)))}")
+        print(f"{name}_sndr_db = {fit.sndr_db:.3f}")
+    print(f"sndr_difference_db = {fitted.sndr_db - transistors.sndr_db:.3f}")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Long records on the channel model.")
-    parser.add_argument("record", choices=["spectrum", "transfer"])
-    parser.add_argument("parameters", help="model_params.txt of a model bench run")
-    parser.add_argument("--model", required=True, help="the compiled model and testbench (.vvp)")
-    parser.add_argument("--out", required=True, help="folder for the run's files")
+    parser = argparse.ArgumentParser(description="Long records on the channel model and the transistor channel.")
+    parser.add_argument("record", choices=["spectrum", "transfer", "channel-sndr"])
+    parser.add_argument("parameters", nargs="?", help="model_params.txt of a model bench run")
+    parser.add_argument("--model", help="the compiled model and testbench (.vvp)")
+    parser.add_argument("--out", help="folder for the run's files")
     parser.add_argument("--plot", help="PNG of the spectrum")
     parser.add_argument("--corner", default="tt", help="the corner of the parameters, for the plot's title")
     options = parser.parse_args(argv)
 
-    folder = Path(options.out)
-    folder.mkdir(parents=True, exist_ok=True)
     try:
+        # channel-sndr runs under signoff, in its run folder, and sets its own parameters.
+        if options.record == "channel-sndr":
+            print_channel_sndr(record_channel_sndr())
+            return 0
+        if not (options.parameters and options.model and options.out):
+            raise bench.BenchError(f"the {options.record} record needs a parameter file, --model and --out")
+        folder = Path(options.out)
+        folder.mkdir(parents=True, exist_ok=True)
         if options.record == "spectrum":
             if not options.plot:
                 raise bench.BenchError("the spectrum needs --plot")
@@ -134,7 +236,7 @@ def main(argv=None):
                             options.plot, options.corner)
         else:
             record_transfer(Path(options.model).resolve(), Path(options.parameters).resolve(), folder.resolve())
-    except (bench.BenchError, SndrError, TransferError) as error:
+    except (bench.BenchError, SndrError, TransferError, sinefit.SineFitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     return 0
