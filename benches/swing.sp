@@ -46,8 +46,10 @@ if small_gain lt 30
 end
 
 * The high-pass corner settles within 3 ms. Four whole periods from 4 ms are kept,
-* and each harmonic is read by correlation at its own frequency.
-tran 2u 8m 4m 2u
+* and each harmonic is read by correlation at its own frequency. The run stops one
+* step short of 8 ms, because the point at 8 ms repeats the first phase and would
+* bias every correlation by about 7e-5 V, twice the second harmonic.
+tran 2u 7.998m 4m 2u
 linearize v(xafe.outp) v(xafe.outn) v(xafe.vcm)
 let out = v(xafe.outp) - v(xafe.outn)
 let phase = 2 * pi * 1k * time
