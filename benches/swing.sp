@@ -46,8 +46,10 @@ if small_gain lt 30
 end
 
 * The high-pass corner settles within 3 ms. Four whole periods from 4 ms are kept,
-* and each harmonic is read by correlation at its own frequency.
-tran 2u 8m 4m 2u
+* and each harmonic is read by correlation at its own frequency. The run stops one
+* step short of 8 ms, because the point at 8 ms repeats the first phase and would
+* bias every correlation by about 7e-5 V, twice the second harmonic.
+tran 2u 7.998m 4m 2u
 linearize v(xafe.outp) v(xafe.outn) v(xafe.vcm)
 let out = v(xafe.outp) - v(xafe.outn)
 let phase = 2 * pi * 1k * time
@@ -57,6 +59,8 @@ foreach order 2 3 4 5 6 7 8 9 10
   let harmonics = harmonics + 4 * (mean(out * sin($order * phase))^2 + mean(out * cos($order * phase))^2)
 end
 let thd_pct = 100 * sqrt(harmonics) / fundamental
+let hd2_pct = 100 * 2 * sqrt(mean(out * sin(2 * phase))^2 + mean(out * cos(2 * phase))^2) / fundamental
+let hd3_pct = 100 * 2 * sqrt(mean(out * sin(3 * phase))^2 + mean(out * cos(3 * phase))^2) / fundamental
 * Output common mode over the swing: its worst distance from VCM.
 let cm = 1000 * ((v(xafe.outp) + v(xafe.outn)) / 2 - v(xafe.vcm))
 let cm_swing_mv = vecmax(abs(cm))
@@ -66,6 +70,8 @@ let gain_change_db = abs(db(large_gain) - db(ac1.small_gain))
 echo "large_signal_gain = $&large_gain"
 echo "gain_change_db = $&gain_change_db"
 echo "thd_pct = $&thd_pct"
+echo "hd2_pct = $&hd2_pct"
+echo "hd3_pct = $&hd3_pct"
 echo "cm_rest_mv = $&op1.cm_rest_mv"
 echo "cm_rest_abs_mv = $&cm_rest_abs_mv"
 echo "cm_swing_mv = $&cm_swing_mv"
