@@ -70,8 +70,8 @@ SNDR_AFTER = SNDR_SKIP_FRAMES * FRAME_CLOCKS * CLOCK
 SNDR_CODE_AMPLITUDE = 0.9 * 128
 SEED = 1
 PARAMETERS = ["lfp_gain", "lfp_hp_hz", "lfp_lp_hz", "ap_gain", "ap_hp_hz", "ap_lp_hz", "noise_v_per_rthz",
-              "lna_offset_v", "ap_k2_per_v", "ap_k3_per_v2", "th_gain", "th_offset_v", "step_slope_v_per_us",
-              "ramp_slope_v_per_us", "cmp_offset_v", "cmp_delay_ns"]
+              "lna_offset_v", "ap_k2_per_v", "ap_k3_per_v2", "ap_k5_per_v4", "th_gain", "th_offset_v",
+              "step_slope_v_per_us", "ramp_slope_v_per_us", "cmp_offset_v", "cmp_delay_ns"]
 FIGURE = re.compile(r"(?m)^(\w+) = (\S+)\s*$")
 
 
@@ -326,11 +326,13 @@ class Distortion:
     fundamental: float  # peak amplitude, V
     hd2: float  # peak amplitude of the second harmonic, signed as the -cos(2 psi) of a positive v^2 term
     hd3: float  # the same for the third, as the -sin(3 psi) of a positive v^3 term
+    hd5: float  # the same for the fifth, as the +sin(5 psi) of a positive v^5 term
     skew2_deg: float  # angle between each harmonic and the line of its memoryless term, 0 to 90
     skew3_deg: float
+    skew5_deg: float
 
 
-def harmonics(time, values, frequency, orders=(1, 2, 3)):
+def harmonics(time, values, frequency, orders=(1, 2, 3, 5)):
     """Phasor s + jc of each harmonic, values = sum of s sin(n w t) + c cos(n w t), by correlation
     over the whole periods of a uniformly sampled record."""
     time, values = np.asarray(time, dtype=float), np.asarray(values, dtype=float)
@@ -352,33 +354,43 @@ def harmonics(time, values, frequency, orders=(1, 2, 3)):
 
 
 def distortion(time, values, frequency):
-    """The fundamental and the second and third harmonics, each harmonic with its whole amplitude
-    and the sign of its part along the term that a memoryless polynomial would give."""
-    first, second, third = harmonics(time, values, frequency)
+    """The fundamental and the second, third and fifth harmonics, each harmonic with its whole
+    amplitude and the sign of its part along the term that a memoryless polynomial would give."""
+    first, second, third, fifth = harmonics(time, values, frequency)
     if not abs(first) > 0:
         raise BenchError("the record has no fundamental")
     lead2 = np.angle(second) - 2 * np.angle(first)
     lead3 = np.angle(third) - 3 * np.angle(first)
-    along2, along3 = -math.sin(lead2), -math.cos(lead3)  # parts along -cos(2 psi) and -sin(3 psi)
+    lead5 = np.angle(fifth) - 5 * np.angle(first)
+    # parts along -cos(2 psi), -sin(3 psi) and +sin(5 psi)
+    along2, along3, along5 = -math.sin(lead2), -math.cos(lead3), math.cos(lead5)
     return Distortion(
         fundamental=abs(first),
         hd2=math.copysign(abs(second), along2),
         hd3=math.copysign(abs(third), along3),
+        hd5=math.copysign(abs(fifth), along5),
         skew2_deg=math.degrees(math.acos(min(1.0, abs(along2)))),
         skew3_deg=math.degrees(math.acos(min(1.0, abs(along3)))),
+        skew5_deg=math.degrees(math.acos(min(1.0, abs(along5)))),
     )
 
 
 def polynomial(measured):
-    """ap_k2_per_v and ap_k3_per_v2 of out = v + k2 v^2 + k3 v^3 that give the measured harmonics.
+    """ap_k2_per_v, ap_k3_per_v2 and ap_k5_per_v4 of out = v + k2 v^2 + k3 v^3 + k5 v^5 that give
+    the measured harmonics.
 
-    For v = A sin(psi), k2 v^2 gives -(k2 A^2 / 2) cos(2 psi) and k3 v^3 gives (3 k3 A^3 / 4) sin(psi)
-    and -(k3 A^3 / 4) sin(3 psi), so the fundamental is A + 3 hd3.
+    For v = A sin(psi):
+      k2 v^2 gives -(k2 A^2 / 2) cos(2 psi),
+      k3 v^3 gives (k3 A^3 / 4) (3 sin(psi) - sin(3 psi)),
+      k5 v^5 gives (k5 A^5 / 16) (10 sin(psi) - 5 sin(3 psi) + sin(5 psi)),
+    so hd5 = k5 A^5 / 16, hd3 = k3 A^3 / 4 + 5 hd5 and the fundamental is A + 3 hd3 - 5 hd5.
     """
-    linear = measured.fundamental - 3 * measured.hd3
+    linear = measured.fundamental - 3 * measured.hd3 + 5 * measured.hd5
     if not linear > 0:
-        raise BenchError(f"the third harmonic ({measured.hd3:.4g} V) leaves no linear amplitude")
-    return 2 * measured.hd2 / linear**2, 4 * measured.hd3 / linear**3
+        raise BenchError(f"the third and fifth harmonics ({measured.hd3:.4g} and {measured.hd5:.4g} V) "
+                         "leave no linear amplitude")
+    return (2 * measured.hd2 / linear**2, 4 * (measured.hd3 - 5 * measured.hd5) / linear**3,
+            16 * measured.hd5 / linear**5)
 
 
 def read_swing(path):
@@ -579,7 +591,7 @@ def block_parameters(folder, header, netlist, vdd, timed):
     if small_gain < SWING_MIN_GAIN:
         raise BenchError(f"the swing run's gain is {small_gain:.3g}, so its operating point is not the working one")
     measured = distortion(*read_swing(folder / "swing.txt"), SWING_FREQUENCY)
-    k2, k3 = polynomial(measured)
+    k2, k3, k5 = polynomial(measured)
 
     timed("converter", converter_deck(header, netlist))
     frames = measure_frames(read_converter(folder / "converter.txt"), vdd)
@@ -592,7 +604,7 @@ def block_parameters(folder, header, netlist, vdd, timed):
         "ap_gain": ap_gain, "ap_hp_hz": ap_hp, "ap_lp_hz": ap_lp,
         "noise_v_per_rthz": white_density(output_noise, ap_gain, ap_hp, ap_lp),
         "lna_offset_v": float(np.mean(offsets)),
-        "ap_k2_per_v": k2, "ap_k3_per_v2": k3,
+        "ap_k2_per_v": k2, "ap_k3_per_v2": k3, "ap_k5_per_v4": k5,
         **converter_parameters(frames, cmp_offsets),
     }
     found = dict(lfp_response=lfp_response, distortion=measured, small_gain=small_gain, frames=frames,
@@ -667,7 +679,9 @@ def main():
     print(f"swing_hd2_pct = {100 * measured.hd2 / measured.fundamental:.5f}")
     print(f"swing_hd3_pct = {100 * measured.hd3 / measured.fundamental:.5f}")
     print(f"swing_hd2_skew_deg = {measured.skew2_deg:.1f}")
+    print(f"swing_hd5_pct = {100 * measured.hd5 / measured.fundamental:.5f}")
     print(f"swing_hd3_skew_deg = {measured.skew3_deg:.1f}")
+    print(f"swing_hd5_skew_deg = {measured.skew5_deg:.1f}")
     ac_db = response_at(*found["lfp_response"], AGREEMENT_FREQUENCY)
     print(f"ac_transistors_gain_1k_db = {ac_db:.4f}")
     print(f"ac_model_minus_transistors_db = {model_db - ac_db:.4f}")

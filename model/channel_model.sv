@@ -27,12 +27,12 @@ module channel_model (
   real ap_gain, ap_hp_hz, ap_lp_hz;
   real noise_v_per_rthz;  // white input-referred noise density
   real lna_offset_v;  // differential output offset, reaches the output at unity gain
-  real ap_k2_per_v, ap_k3_per_v2;  // LNA output polynomial in AP, from the swing run
+  real ap_k2_per_v, ap_k3_per_v2, ap_k5_per_v4;  // LNA output polynomial in AP, from the swing run
   real th_gain, th_offset_v;  // held difference against the LNA output, and the pedestal
   real step_slope_v_per_us, ramp_slope_v_per_us;  // falls of HOLDN and HOLDP
   real cmp_offset_v, cmp_delay_ns;  // trip at HOLDP - HOLDN = cmp_offset_v, then the delay
 
-  localparam int Count = 16;
+  localparam int Count = 17;
   bit loaded = 1'b0;
 
   // Icarus compares packed strings only, so names are read into a vector.
@@ -67,12 +67,13 @@ module channel_model (
       else if (name == "lna_offset_v") begin index = 7; lna_offset_v = value; end
       else if (name == "ap_k2_per_v") begin index = 8; ap_k2_per_v = value; end
       else if (name == "ap_k3_per_v2") begin index = 9; ap_k3_per_v2 = value; end
-      else if (name == "th_gain") begin index = 10; th_gain = value; end
-      else if (name == "th_offset_v") begin index = 11; th_offset_v = value; end
-      else if (name == "step_slope_v_per_us") begin index = 12; step_slope_v_per_us = value; end
-      else if (name == "ramp_slope_v_per_us") begin index = 13; ramp_slope_v_per_us = value; end
-      else if (name == "cmp_offset_v") begin index = 14; cmp_offset_v = value; end
-      else if (name == "cmp_delay_ns") begin index = 15; cmp_delay_ns = value; end
+      else if (name == "ap_k5_per_v4") begin index = 10; ap_k5_per_v4 = value; end
+      else if (name == "th_gain") begin index = 11; th_gain = value; end
+      else if (name == "th_offset_v") begin index = 12; th_offset_v = value; end
+      else if (name == "step_slope_v_per_us") begin index = 13; step_slope_v_per_us = value; end
+      else if (name == "ramp_slope_v_per_us") begin index = 14; ramp_slope_v_per_us = value; end
+      else if (name == "cmp_offset_v") begin index = 15; cmp_offset_v = value; end
+      else if (name == "cmp_delay_ns") begin index = 16; cmp_delay_ns = value; end
       else $fatal(1, "model: %s line %0d names an unknown parameter %0s", path, number, name);
       found[index]++;
     end
@@ -148,7 +149,7 @@ module channel_model (
       band += (1.0 - $exp(-2.0 * Pi * lp_hz * dt)) * (gain * (x - baseline) - band);
     end
     lna_out = band + lna_offset_v;
-    if (mode) lna_out += ap_k2_per_v * band * band + ap_k3_per_v2 * band * band * band;
+    if (mode) lna_out += ap_k2_per_v * band ** 2 + ap_k3_per_v2 * band ** 3 + ap_k5_per_v4 * band ** 5;
   endtask
 
   // TRACK-AND-HOLD, STEP, RAMP AND COMPARATOR

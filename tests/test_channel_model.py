@@ -17,7 +17,8 @@ CLOCK_NS = 156.25
 IDEAL = {
     "lfp_gain": 100, "lfp_hp_hz": 2, "lfp_lp_hz": 9000,
     "ap_gain": 100, "ap_hp_hz": 300, "ap_lp_hz": 9000,
-    "noise_v_per_rthz": 0, "lna_offset_v": 0, "ap_k2_per_v": 0, "ap_k3_per_v2": 0, "th_gain": 1, "th_offset_v": 0,
+    "noise_v_per_rthz": 0, "lna_offset_v": 0, "ap_k2_per_v": 0, "ap_k3_per_v2": 0, "ap_k5_per_v4": 0,
+    "th_gain": 1, "th_offset_v": 0,
     "step_slope_v_per_us": 0.1, "ramp_slope_v_per_us": 0.025, "cmp_offset_v": 0, "cmp_delay_ns": 0,
 }
 LSB_V = 0.025 * CLOCK_NS * 1e-3
@@ -107,23 +108,28 @@ def lna_records(model, folder, name, mode, changes):
     return bench.distortion(rows[:, 0], rows[:, 1], 1e3)
 
 
-@pytest.mark.parametrize("k2, k3", [(0.05, -0.1), (-0.05, 0.1)])
-def test_ap_polynomial_gives_its_harmonics(model, tmp_path, k2, k3):
-    measured = lna_records(model, tmp_path, "ap", 1, {"ap_k2_per_v": k2, "ap_k3_per_v2": k3})
+@pytest.mark.parametrize("k2, k3, k5", [(0.05, -0.1, 0.0), (-0.05, 0.1, 0.0), (0.02, -0.1, 0.3)])
+def test_ap_polynomial_gives_its_harmonics(model, tmp_path, k2, k3, k5):
+    measured = lna_records(model, tmp_path, "ap", 1, {"ap_k2_per_v": k2, "ap_k3_per_v2": k3, "ap_k5_per_v4": k5})
     amplitude = 100 * 4e-3
     assert measured.hd2 == pytest.approx(k2 * amplitude**2 / 2, rel=1e-3)
-    assert measured.hd3 == pytest.approx(k3 * amplitude**3 / 4, rel=1e-3)
-    assert bench.polynomial(measured) == pytest.approx((k2, k3), rel=1e-3)
+    assert measured.hd3 == pytest.approx(k3 * amplitude**3 / 4 + 5 * k5 * amplitude**5 / 16, rel=1e-3)
+    assert measured.hd5 == pytest.approx(k5 * amplitude**5 / 16, rel=1e-3, abs=1e-7)
+    k2_read, k3_read, k5_read = bench.polynomial(measured)
+    assert (k2_read, k3_read) == pytest.approx((k2, k3), rel=1e-3)
+    assert k5_read == pytest.approx(k5, rel=1e-3, abs=1e-4)
 
 
 def test_ap_polynomial_keeps_each_term_at_its_order(model, tmp_path):
     second = lna_records(model, tmp_path, "second", 1, {"ap_k2_per_v": 0.05})
     third = lna_records(model, tmp_path, "third", 1, {"ap_k3_per_v2": 0.1})
-    assert second.hd2 > 1e-3 and abs(second.hd3) < 1e-9
-    assert third.hd3 > 1e-3 and abs(third.hd2) < 1e-9
+    fifth = lna_records(model, tmp_path, "fifth", 1, {"ap_k5_per_v4": 0.5})
+    assert second.hd2 > 1e-3 and abs(second.hd3) < 1e-9 and abs(second.hd5) < 1e-9
+    assert third.hd3 > 1e-3 and abs(third.hd2) < 1e-9 and abs(third.hd5) < 1e-9
+    assert fifth.hd5 > 1e-4 and abs(fifth.hd2) < 1e-9
 
 
 def test_lfp_carries_no_polynomial(model, tmp_path):
-    measured = lna_records(model, tmp_path, "lfp", 0, {"ap_k2_per_v": 0.05, "ap_k3_per_v2": 0.1})
+    measured = lna_records(model, tmp_path, "lfp", 0, {"ap_k2_per_v": 0.05, "ap_k3_per_v2": 0.1, "ap_k5_per_v4": 0.5})
     assert measured.fundamental == pytest.approx(0.4, rel=1e-6)
-    assert abs(measured.hd2) < 1e-9 and abs(measured.hd3) < 1e-9
+    assert abs(measured.hd2) < 1e-9 and abs(measured.hd3) < 1e-9 and abs(measured.hd5) < 1e-9

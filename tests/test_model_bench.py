@@ -56,34 +56,41 @@ def test_response_at_reads_the_sweep_and_refuses_outside_it():
 
 
 # DISTORTION
-def polynomial_record(k2, k3, amplitude=0.5, phase=0.3, frequency=1e3, periods=4, step=2e-6):
+def polynomial_record(k2, k3, amplitude=0.5, phase=0.3, frequency=1e3, periods=4, step=2e-6, k5=0.0):
     time = np.arange(0, periods / frequency + step / 2, step) + 4e-3
     v = amplitude * np.sin(2 * math.pi * frequency * time + phase)
-    return time, v + k2 * v**2 + k3 * v**3
+    return time, v + k2 * v**2 + k3 * v**3 + k5 * v**5
 
 
-@pytest.mark.parametrize("k2, k3", [(0.02, -0.11), (-0.02, 0.11), (0.05, 0.0), (0.0, -0.2)])
-def test_polynomial_gives_its_harmonics_and_is_recovered(k2, k3):
+@pytest.mark.parametrize("k2, k3, k5", [(0.02, -0.11, 0.0), (-0.02, 0.11, 0.0), (0.05, 0.0, 0.0), (0.0, -0.2, 0.0),
+                                        (0.01, -0.1, 0.4), (0.0, 0.1, -0.4), (0.0, 0.0, 0.3)])
+def test_polynomial_gives_its_harmonics_and_is_recovered(k2, k3, k5):
     amplitude = 0.5
-    measured = model.distortion(*polynomial_record(k2, k3, amplitude), 1e3)
+    measured = model.distortion(*polynomial_record(k2, k3, amplitude, k5=k5), 1e3)
     assert measured.hd2 == pytest.approx(k2 * amplitude**2 / 2, abs=1e-9)
-    assert measured.hd3 == pytest.approx(k3 * amplitude**3 / 4, abs=1e-9)
-    assert measured.fundamental == pytest.approx(amplitude + 3 * k3 * amplitude**3 / 4, rel=1e-9)
-    assert model.polynomial(measured) == pytest.approx((k2, k3), abs=1e-7)
+    assert measured.hd3 == pytest.approx(k3 * amplitude**3 / 4 + 5 * k5 * amplitude**5 / 16, abs=1e-9)
+    assert measured.hd5 == pytest.approx(k5 * amplitude**5 / 16, abs=1e-9)
+    assert measured.fundamental == pytest.approx(
+        amplitude + 3 * k3 * amplitude**3 / 4 + 10 * k5 * amplitude**5 / 16, rel=1e-9)
+    assert model.polynomial(measured) == pytest.approx((k2, k3, k5), abs=1e-7)
 
 
-def test_second_and_third_harmonics_are_not_swapped():
+def test_second_third_and_fifth_harmonics_are_not_swapped():
     only_second = model.distortion(*polynomial_record(0.05, 0.0), 1e3)
     only_third = model.distortion(*polynomial_record(0.0, 0.05), 1e3)
-    assert abs(only_second.hd3) < 1e-9 and only_second.hd2 > 1e-3
-    assert abs(only_third.hd2) < 1e-9 and only_third.hd3 > 1e-3
+    only_fifth = model.distortion(*polynomial_record(0.0, 0.0, k5=0.5), 1e3)
+    assert abs(only_second.hd3) < 1e-9 and abs(only_second.hd5) < 1e-9 and only_second.hd2 > 1e-3
+    assert abs(only_third.hd2) < 1e-9 and abs(only_third.hd5) < 1e-9 and only_third.hd3 > 1e-3
+    assert abs(only_fifth.hd2) < 1e-9 and only_fifth.hd5 > 5e-4
+    assert model.polynomial(only_fifth) == pytest.approx((0.0, 0.0, 0.5), abs=1e-7)
 
 
 def test_sign_follows_the_fundamental_not_the_time_origin():
     for phase in (0.0, 1.0, 2.5, -2.0):
-        measured = model.distortion(*polynomial_record(-0.04, 0.08, phase=phase), 1e3)
-        assert measured.hd2 < 0 < measured.hd3
+        measured = model.distortion(*polynomial_record(-0.04, 0.08, phase=phase, k5=-0.1), 1e3)
+        assert measured.hd2 < 0 < measured.hd3 and measured.hd5 < 0
         assert measured.skew2_deg == pytest.approx(0, abs=1e-4) and measured.skew3_deg == pytest.approx(0, abs=1e-4)
+        assert measured.skew5_deg == pytest.approx(0, abs=1e-4)
 
 
 def test_a_harmonic_off_its_memoryless_phase_keeps_its_whole_amplitude():
@@ -103,7 +110,7 @@ def test_harmonics_need_whole_periods_and_a_uniform_record():
     time[100] += 1e-7
     with pytest.raises(BenchError, match="not uniformly"):
         model.distortion(time, values, 1e3)
-    with pytest.raises(BenchError, match="too few to read harmonic 3"):
+    with pytest.raises(BenchError, match="too few to read harmonic 5"):
         model.distortion(np.arange(24) * 2e-4, np.sin(2 * math.pi * 1e3 * np.arange(24) * 2e-4), 1e3)
     with pytest.raises(BenchError, match="no fundamental"):
         model.distortion(np.arange(500) * 1e-5, np.zeros(500), 1e3)
@@ -114,7 +121,7 @@ def test_swing_record_reads_the_deck_columns(tmp_path):
     path = tmp_path / "swing.txt"
     path.write_text(" time out\n" + "".join(f"{t:.9e} {v:.9e}\n" for t, v in zip(time, values)))
     read_time, read_values = model.read_swing(path)
-    assert model.polynomial(model.distortion(read_time, read_values, 1e3)) == pytest.approx((0.01, -0.1), abs=1e-5)
+    assert model.polynomial(model.distortion(read_time, read_values, 1e3)) == pytest.approx((0.01, -0.1, 0.0), abs=1e-5)
 
 
 # AGREEMENT
@@ -299,8 +306,8 @@ def test_garbled_lna_records_fail(tmp_path):
 
 
 def test_parameters_hold_the_polynomial():
-    assert len(model.PARAMETERS) == len(set(model.PARAMETERS)) == 16
-    assert {"ap_k2_per_v", "ap_k3_per_v2"} <= set(model.PARAMETERS)
+    assert len(model.PARAMETERS) == len(set(model.PARAMETERS)) == 17
+    assert {"ap_k2_per_v", "ap_k3_per_v2", "ap_k5_per_v4"} <= set(model.PARAMETERS)
 
 
 def test_the_quiet_copy_differs_only_in_noise(tmp_path):
