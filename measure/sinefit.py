@@ -21,6 +21,7 @@ class SineFitError(ValueError):
 @dataclasses.dataclass(frozen=True)
 class SineFit:
     amplitude_ratio: float  # in-phase amplitude over the ideal one
+    code_ratio: float  # peak amplitude over the ideal one
     amplitude: float  # codes
     phase: float  # rad, code = offset + amplitude * sin(w (t - t0) + phase)
     offset: float  # codes
@@ -50,6 +51,7 @@ def fit_sine(times, codes, frequency=1e3, t0=0.0, ideal_amplitude=102.4):
 
     return SineFit(
         amplitude_ratio=float(fit.amplitude * math.cos(fit.phase) / ideal_amplitude),
+        code_ratio=float(fit.amplitude / ideal_amplitude),
         amplitude=fit.amplitude,
         phase=fit.phase,
         offset=fit.offset,
@@ -237,6 +239,7 @@ def main(argv=None):
         for time, code in samples:
             print(f"  hold edge {time * 1e6:9.3f} us   code {code:3d}")
     print(f"amplitude_ratio = {fit.amplitude_ratio:.5f}")
+    print(f"code_ratio = {fit.code_ratio:.5f}")
     print(f"residual_lsb = {fit.residual_lsb:.4f}")
     print(f"valid_codes = {fit.count}")
     return 0

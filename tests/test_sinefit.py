@@ -83,6 +83,7 @@ def test_sine_recovered(gain, phase):
     fit = fit_sine(times, codes, FREQUENCY, FRAME, IDEAL)
 
     assert fit.amplitude_ratio == pytest.approx(gain * math.cos(phase), abs=0.005)
+    assert fit.code_ratio == pytest.approx(abs(gain), abs=0.005)
     assert fit.amplitude == pytest.approx(abs(gain) * IDEAL, abs=0.5)
     assert math.cos(fit.phase - phase) * np.sign(gain) == pytest.approx(1.0, abs=1e-4)
     assert fit.offset == pytest.approx(128, abs=0.3)
@@ -96,6 +97,14 @@ def test_phase_reference_moves_in_phase_part():
     late = fit_sine(times, codes, FREQUENCY, FRAME + 0.25e-3, IDEAL)
     assert abs(late.amplitude_ratio) < 0.01
     assert late.amplitude == pytest.approx(0.95 * IDEAL, abs=0.5)
+
+
+@pytest.mark.parametrize("gain, lead_deg", [(0.9, 20.0), (0.9, -20.0), (0.8, 14.0), (0.8, 45.0)])
+def test_code_ratio_is_the_peak_of_a_leading_sine(gain, lead_deg):
+    times, codes = sine_codes(gain, math.radians(lead_deg))
+    fit = fit_sine(times, codes, FREQUENCY, FRAME, IDEAL)
+    assert fit.code_ratio == pytest.approx(gain, abs=0.004)
+    assert fit.amplitude_ratio == pytest.approx(gain * math.cos(math.radians(lead_deg)), abs=0.004)
 
 
 def test_constant_code_gives_no_amplitude():
@@ -238,8 +247,20 @@ def test_command_prints_figures(tmp_path):
     assert done.returncode == 0, done.stderr
     figures = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert float(figures["amplitude_ratio"]) == pytest.approx(0.95, abs=0.005)
+    assert float(figures["code_ratio"]) == pytest.approx(0.95, abs=0.005)
     assert float(figures["residual_lsb"]) < 0.5
     assert int(figures["valid_codes"]) == 22
+
+
+def test_command_prints_peak_beside_in_phase_part(tmp_path):
+    times, codes = sine_codes(0.9, math.radians(20))
+    path = write_wrdata(tmp_path / "run.txt", frame_waveforms([None] + list(codes)))
+    done = run_command(path, "--t0", FRAME, "--vdd", 1.8)
+
+    assert done.returncode == 0, done.stderr
+    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert float(figures["code_ratio"]) == pytest.approx(0.9, abs=0.005)
+    assert float(figures["amplitude_ratio"]) == pytest.approx(0.9 * math.cos(math.radians(20)), abs=0.005)
 
 
 @pytest.mark.parametrize("case", ["absent", "few", "no_t0"])
@@ -250,7 +271,7 @@ def test_command_fails(tmp_path, case):
     arguments = [path, "--vdd", 1.8] + ([] if case == "no_t0" else ["--t0", FRAME])
     done = run_command(*arguments)
     assert done.returncode != 0
-    assert "amplitude_ratio" not in done.stdout
+    assert "amplitude_ratio" not in done.stdout and "code_ratio" not in done.stdout
 
 
 @pytest.mark.parametrize("gain, passes", [(0.95, True), (0.5, False), (1.9, False), (-0.95, False)])
