@@ -38,24 +38,30 @@ def full_scale_mv(ratio):
     return FULL_SCALE_MV * LIMIT / check_ratio(ratio)
 
 
-def read_ratio(path, max_residual=None):
-    """amplitude_ratio from a report of the sine fit, refused when its residual_lsb exceeds max_residual."""
+def read_ratio(path, max_residual=None, figure="amplitude_ratio"):
+    """A ratio from a report of the sine fit, refused when its residual_lsb exceeds max_residual."""
+    return read_fit(path, max_residual, figure)[0]
+
+
+def read_fit(path, max_residual=None, figure="amplitude_ratio"):
+    """(ratio, residual_lsb) from a report of the sine fit. The residual is None unless max_residual is given."""
     try:
         with open(path) as file:
             text = file.read()
     except OSError as error:
         raise TrimError(f"cannot read {path}: {error.strerror}") from None
-    ratio = check_ratio(_one_value(text, "amplitude_ratio", path), f"amplitude_ratio in {path}")
-    if max_residual is not None:
-        residual = _one_value(text, "residual_lsb", path)
-        try:
-            residual = float(residual)
-        except ValueError:
-            raise TrimError(f"residual_lsb in {path} is not a number: {residual!r}") from None
-        if not residual <= max_residual:
-            raise TrimError(f"the codes in {path} leave a residual of {residual:g} LSB against the sine, "
-                            f"more than {max_residual:g} LSB, so the channel did not convert cleanly")
-    return ratio
+    ratio = check_ratio(_one_value(text, figure, path), f"{figure} in {path}")
+    if max_residual is None:
+        return ratio, None
+    residual = _one_value(text, "residual_lsb", path)
+    try:
+        residual = float(residual)
+    except ValueError:
+        raise TrimError(f"residual_lsb in {path} is not a number: {residual!r}") from None
+    if not residual <= max_residual:
+        raise TrimError(f"the codes in {path} leave a residual of {residual:g} LSB against the sine, "
+                        f"more than {max_residual:g} LSB, so the channel did not convert cleanly")
+    return ratio, residual
 
 
 def _one_value(text, name, path):
@@ -106,10 +112,19 @@ class Trim:
     ratio: float
     ratios: dict  # code: ratio, in the order run
     settled: bool  # False when the run bound stopped the search
+    bands: dict = dataclasses.field(default_factory=dict)  # code: {band: ratio}, from search_bands
 
     @property
     def full_scale_mv(self):
         return full_scale_mv(self.ratio)
+
+    @property
+    def larger_band(self):
+        ratios = self.bands[self.code]
+        return max(ratios, key=ratios.get)
+
+    def band_full_scale_mv(self, band):
+        return full_scale_mv(self.bands[self.code][band])
 
 
 def search(measure, limit=LIMIT, max_runs=MAX_RUNS):
@@ -126,6 +141,23 @@ def search(measure, limit=LIMIT, max_runs=MAX_RUNS):
             last = meeting[0] if meeting else max(ratios)
             return Trim(last, ratios[last], ratios, False)
         ratios[code] = check_ratio(measure(code), f"ratio at code {code}")
+
+
+def search_bands(measure, limit=LIMIT, max_runs=MAX_RUNS):
+    """search() on the larger of the bands' ratios, where measure(code) returns {band: ratio}."""
+    bands = {}
+
+    def larger(code):
+        measured = measure(code)
+        if not isinstance(measured, dict) or not measured:
+            raise TrimError(f"no band was measured at code {code}")
+        if bands and set(measured) != set(next(iter(bands.values()))):
+            raise TrimError(f"code {code} measured the bands {sorted(measured)}, "
+                            f"not {sorted(next(iter(bands.values())))}")
+        bands[code] = {band: check_ratio(ratio, f"{band} ratio at code {code}") for band, ratio in measured.items()}
+        return max(bands[code].values())
+
+    return dataclasses.replace(search(larger, limit, max_runs), bands=bands)
 
 
 # CONVERTER HEADROOM

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "measure"))
 
 from fullscale import (LIMIT, TrimError, full_scale_mv, headroom, next_step, pick_code,  # noqa: E402
-                       predicted_ratio, read_headroom, read_ratio, search)
+                       predicted_ratio, read_fit, read_headroom, read_ratio, search, search_bands)
 
 VDD = 1.62
 CLOCK = 156.25e-9
@@ -106,6 +106,62 @@ def test_run_bound_leaves_the_last_code_unmet():
     assert trim.code == 6 and not trim.settled and trim.full_scale_mv < 5.0
 
 
+# BOTH BANDS
+def bands(lfp_at_nominal, ap_at_nominal):
+    lfp, ap = channel(lfp_at_nominal), channel(ap_at_nominal)
+    return lambda code: {"lfp": lfp(code), "ap": ap(code)}
+
+
+@pytest.mark.parametrize("lfp, ap, code, larger", [
+    (1.0, 1.1, 6, "ap"),  # LFP alone would pick code 4
+    (1.1, 1.0, 6, "lfp"),
+    (1.05, 1.136, 6, "ap"),
+    (1.136, 1.05, 6, "lfp"),
+    (0.86, 0.95, 3, "ap"),  # LFP alone would stay at code 2
+    (0.95, 0.86, 3, "lfp"),
+])
+def test_pick_follows_the_larger_band(lfp, ap, code, larger):
+    trim = search_bands(bands(lfp, ap))
+    assert trim.code == code and trim.settled
+    assert trim.larger_band == larger
+    assert trim.ratio == max(trim.bands[code].values()) == channel(max(lfp, ap))(code)
+    assert list(trim.bands) == list(trim.ratios)
+
+
+def test_larger_band_moves_the_pick_from_the_lfp_pick():
+    assert search(channel(1.0)).code == 4
+    assert search_bands(bands(1.0, 1.1)).code == 6
+    assert search_bands(bands(1.1, 1.0)).code == 6
+
+
+@pytest.mark.parametrize("lfp, ap", [(1.0, 1.1), (1.1, 1.0)])
+def test_full_scale_of_each_band_at_the_pick(lfp, ap):
+    trim = search_bands(bands(lfp, ap))
+    assert trim.code == 6
+    assert trim.band_full_scale_mv("lfp") == pytest.approx(5.0 * LIMIT / (lfp * 16 / 20))
+    assert trim.band_full_scale_mv("ap") == pytest.approx(5.0 * LIMIT / (ap * 16 / 20))
+    assert trim.full_scale_mv == pytest.approx(min(trim.band_full_scale_mv("lfp"), trim.band_full_scale_mv("ap")))
+    assert trim.band_full_scale_mv(trim.larger_band) == pytest.approx(5.1935, abs=1e-3)
+
+
+def test_both_bands_above_the_limit_at_code_seven():
+    trim = search_bands(bands(1.12, 1.22))
+    assert trim.code == 7 and trim.larger_band == "ap"
+    assert trim.band_full_scale_mv("ap") < 5.0 < trim.band_full_scale_mv("lfp")
+
+
+@pytest.mark.parametrize("measured", [{}, None, 1.1, {"lfp": 1.0, "ap": "x"}, {"lfp": 1.0, "ap": float("nan")},
+                                      {"lfp": 1.0, "ap": -1.1}, {"lfp": 1.0, "ap": None}])
+def test_garbled_band_fails(measured):
+    with pytest.raises(TrimError):
+        search_bands(lambda code: measured)
+
+
+def test_band_missing_at_a_later_code_fails():
+    with pytest.raises(TrimError, match="bands"):
+        search_bands(lambda code: {"lfp": 1.136, "ap": 1.2} if code == 2 else {"lfp": 0.9})
+
+
 @pytest.mark.parametrize("value", [-0.9, 0.0, float("nan"), float("inf"), "x", None])
 def test_garbled_measure_fails(value):
     with pytest.raises(TrimError):
@@ -153,6 +209,22 @@ def test_residual_bound(tmp_path, residual, accepted):
     else:
         with pytest.raises(TrimError, match="did not convert cleanly"):
             read_ratio(path, 2.0)
+
+
+def test_read_code_ratio_and_residual(tmp_path):
+    path = tmp_path / "fit.txt"
+    path.write_text("amplitude_ratio = 0.86000\ncode_ratio = 0.91500\nresidual_lsb = 0.42\nvalid_codes = 21\n")
+    assert read_fit(path, 2.0, "code_ratio") == (0.915, 0.42)
+    assert read_ratio(path, 2.0) == 0.86
+    with pytest.raises(TrimError, match="did not convert cleanly"):
+        read_fit(path, 0.4, "code_ratio")
+
+
+def test_report_without_code_ratio_fails(tmp_path):
+    path = tmp_path / "fit.txt"
+    path.write_text("amplitude_ratio = 0.86000\nresidual_lsb = 0.42\n")
+    with pytest.raises(TrimError, match="0 lines of code_ratio"):
+        read_fit(path, 2.0, "code_ratio")
 
 
 def test_missing_report_fails(tmp_path):
