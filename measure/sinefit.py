@@ -70,15 +70,18 @@ def _finite_vector(values, what):
 
 
 # WRDATA DECODING
-def read_wrdata(path, vdd, max_edge=20e-9, before=None):
+def read_wrdata(path, vdd, max_edge=20e-9, before=None, after=None):
     """Codes from the waveforms, each placed at the hold edge of its own frame.
 
-    With before, only the codes held before that time are kept.
+    With before or after, only the codes held before or after that time are kept.
     """
     columns = read_columns(path)
     time = columns["time"]
-    if before is not None and not (math.isfinite(before) and time[0] < before <= time[-1]):
-        raise SineFitError(f"the bound {before:.6g} s lies outside the run, {time[0]:.6g} to {time[-1]:.6g} s")
+    for bound in (before, after):
+        if bound is not None and not (math.isfinite(bound) and time[0] < bound <= time[-1]):
+            raise SineFitError(f"the bound {bound:.6g} s lies outside the run, {time[0]:.6g} to {time[-1]:.6g} s")
+    if before is not None and after is not None and not after < before:
+        raise SineFitError(f"no code can be held after {after:.6g} s and before {before:.6g} s")
     low, high = 0.25 * vdd, 0.75 * vdd
     for name in SIGNALS:
         _check_levels(time, columns[name], low, high, max_edge, name)
@@ -103,7 +106,7 @@ def read_wrdata(path, vdd, max_edge=20e-9, before=None):
             if low < level < high:
                 raise SineFitError(f"{name} is {level:.3g} V at {middle:.6g} s, neither low nor high")
             code = 2 * code + int(level >= high)
-        if before is None or hold < before:
+        if (before is None or hold < before) and (after is None or hold > after):
             samples.append((float(hold), code))
     return samples
 
@@ -215,6 +218,7 @@ def main(argv=None):
     parser.add_argument("--ideal", type=float, default=102.4, help="ideal amplitude, codes")
     parser.add_argument("--max-edge", type=float, default=20e-9, help="longest edge between logic levels, s")
     parser.add_argument("--before", type=float, help="fit only the codes held before this time, s")
+    parser.add_argument("--after", type=float, help="fit only the codes held after this time, s")
     parser.add_argument("--ratio-range", type=float, nargs=2, metavar=("LOW", "HIGH"),
                         help="fail unless amplitude_ratio lies in this range")
     parser.add_argument("--print-codes", action="store_true", help="list each code at its hold edge")
@@ -223,7 +227,7 @@ def main(argv=None):
     try:
         if not options.vdd > 0:
             raise SineFitError("vdd must be positive")
-        samples = read_wrdata(options.wrdata, options.vdd, options.max_edge, options.before)
+        samples = read_wrdata(options.wrdata, options.vdd, options.max_edge, options.before, options.after)
         fit = fit_sine([time for time, _ in samples], [code for _, code in samples],
                        options.frequency, options.t0, options.ideal)
         if options.ratio_range:

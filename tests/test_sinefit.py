@@ -345,3 +345,36 @@ def test_columns_by_name(tmp_path):
     assert list(columns["comp"]) == [0, 2, 4, 6, 8]
     with pytest.raises(SineFitError, match="no column holdp"):
         read_columns(path, ["comp", "holdp"])
+
+
+# CODES AFTER A START TRANSIENT
+def test_codes_after_bound(tmp_path):
+    codes = [None, 10, 20, 30, 40, 50]
+    path = write_wrdata(tmp_path / "run.txt", frame_waveforms(codes))
+    assert [code for _, code in read_wrdata(path, 1.8, after=2 * FRAME)] == [20, 30, 40, 50]
+    assert [code for _, code in read_wrdata(path, 1.8, after=2 * FRAME + HOLD + EDGE)] == [30, 40, 50]
+    assert [code for _, code in read_wrdata(path, 1.8, before=5 * FRAME, after=2 * FRAME)] == [20, 30, 40]
+
+
+@pytest.mark.parametrize("before, after", [(None, float("nan")), (None, -FRAME), (None, 100 * FRAME),
+                                           (3 * FRAME, 3 * FRAME), (2 * FRAME, 4 * FRAME)])
+def test_garbled_after_bound_fails(tmp_path, before, after):
+    path = write_wrdata(tmp_path / "run.txt", frame_waveforms([None, 10, 20, 30, 40]))
+    with pytest.raises(SineFitError, match="outside the run|no code can be held"):
+        read_wrdata(path, 1.8, before=before, after=after)
+
+
+def test_command_leaves_out_a_start_transient(tmp_path):
+    times, codes = sine_codes(0.95, 0.0)
+    kicked = codes.copy()
+    kicked[0] += 12
+    path = write_wrdata(tmp_path / "run.txt", frame_waveforms([None] + list(kicked)))
+
+    whole = run_command(path, "--t0", FRAME, "--vdd", 1.8)
+    later = run_command(path, "--t0", FRAME, "--vdd", 1.8, "--after", 2 * FRAME)
+    assert whole.returncode == 0 and later.returncode == 0, whole.stderr + later.stderr
+    whole, later = (dict(line.split(" = ") for line in done.stdout.splitlines()) for done in (whole, later))
+    assert float(whole["residual_lsb"]) > 2
+    assert float(later["residual_lsb"]) < 0.5
+    assert float(later["code_ratio"]) == pytest.approx(0.95, abs=0.005)
+    assert int(later["valid_codes"]) == 21
