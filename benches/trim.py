@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import math
 import os
 import re
 import resource
@@ -9,25 +10,34 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "measure"))
 
-from fullscale import NOMINAL, TrimError, predicted_ratio, read_headroom, read_ratio, search  # noqa: E402
+from fullscale import NOMINAL, TrimError, predicted_ratio, read_fit, read_headroom, search_bands  # noqa: E402
 
 CHANNEL = ROOT / "benches" / "channel.sp"
+RESPONSE = ROOT / "benches" / "ap.sp"
 SETTLE_FALL = 51.25e-6  # phase reference of the input sine
 LFP_END = 1.152e-3  # MODE goes to AP in the channel bench
 FIRST_CODED_RAMP = 101.25e-6  # frame 2 starts
+AP_FIT_AFTER = 151.25e-6  # frame 3 starts
 NOMINAL_RANGE = (0.8, 1.2)  # the channel bench's, at code 2
 MAX_RESIDUAL_LSB = 2.0  # the function row's limit; a run past it did not convert cleanly
+BANDS = ("lfp", "ap")
 SAVED = ["trk", "valid"] + [f"data{bit}" for bit in range(7, -1, -1)] + [
     "ramp", "comp", "xafe.holdp", "xafe.holdn", "xafe.r"]
 ERRORS = re.compile(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                     r"no such command|unable to open|^too (few|many) parameters")
+FIGURE = re.compile(r"(?m)^(\w+) = (\S+)\s*$")
+
+TRIM_SOURCE = re.compile(r"(?i)(vtrim([0-2])\s+\S+\s+\S+)\s")
+ELECTRODE = re.compile(r"(?i)^(vs([pn])\s+\S+\s+\S+\s+sin\(\s*\S+\s+\S+\s+\S+\s+\S+)\s*\)\s*$")
+MODE_SOURCE = re.compile(r"(?i)^vmode\s")
+AP_MODE = "vmode mode 0 {vdd}"
 
 
 class BenchError(RuntimeError):
     pass
 
 
-# DECK
+# DECKS
 def expand(path, title=True):
     """The deck's lines with $ROOT filled in and its includes written out."""
     lines = path.read_text().replace("$ROOT", str(ROOT)).splitlines()
@@ -38,26 +48,58 @@ def expand(path, title=True):
     return kept
 
 
-def trim_deck(code, header, netlist):
-    """The channel bench's circuit and stimulus at one trim code, run to the end of its LFP frames."""
-    lines, found, control = [], set(), False
-    for line in expand(CHANNEL):
+def circuit(path):
+    lines, control = [], False
+    for line in expand(path):
         word = line.split()[0].lower() if line.split() else ""
         control = word == ".control" or control and word != ".endc"
-        if control or word in (".endc", ".end"):
-            continue
-        source = re.match(r"(?i)(vtrim([0-2])\s+\S+\s+\S+)\s", line)
+        if not (control or word in (".endc", ".end")):
+            lines.append(line)
+    return lines
+
+
+def run_name(code, band="lfp"):
+    return f"code{code}" if band == "lfp" else f"{band}_code{code}"
+
+
+def trim_deck(code, header, netlist, band="lfp", start_phase_deg=0.0):
+    """The channel bench's circuit and stimulus at one trim code, run to the end of its LFP frames.
+
+    In AP, MODE is high from the start. A non-zero start_phase_deg is the electrode sine's
+    phase at SETTLE's fall.
+    """
+    if band not in BANDS:
+        raise BenchError(f"no band {band!r}; the bands are {', '.join(BANDS)}")
+    if not math.isfinite(start_phase_deg):
+        raise BenchError(f"the start phase is {start_phase_deg}")
+
+    lines, trims, electrodes, modes = [], set(), set(), 0
+    for line in circuit(CHANNEL):
+        source = TRIM_SOURCE.match(line)
         if source:
             bit = int(source[2])
-            found.add(bit)
+            trims.add(bit)
             line = f"{source[1]} {'{vdd}' if code >> bit & 1 else 0}"
+        electrode = ELECTRODE.match(line)
+        if electrode:
+            electrodes.add(electrode[2].lower())
+            if start_phase_deg:
+                line = f"{electrode[1]} 0 {start_phase_deg:.4f})"
+        if MODE_SOURCE.match(line):
+            modes += 1
+            if band == "ap":
+                line = AP_MODE
         lines.append(line)
-    if found != {0, 1, 2}:
-        raise BenchError(f"{CHANNEL.name} has trim sources for bits {sorted(found)}, not 0 to 2")
+    if trims != {0, 1, 2}:
+        raise BenchError(f"{CHANNEL.name} has trim sources for bits {sorted(trims)}, not 0 to 2")
+    if electrodes != {"p", "n"}:
+        raise BenchError(f"{CHANNEL.name} has sine sources for electrodes {sorted(electrodes)}, not p and n")
+    if modes != 1:
+        raise BenchError(f"{CHANNEL.name} has {modes} MODE sources, not one")
 
     saved = " ".join(f"v({name})" for name in SAVED)
     return "\n".join([
-        f"channel at full-scale trim code {code}",
+        f"channel in the {band} band at full-scale trim code {code}",
         f".include {header}",
         f".include {netlist}",
         *lines,
@@ -67,11 +109,55 @@ def trim_deck(code, header, netlist):
         f"tran 50n {LFP_END}",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"wrdata code{code}.txt {saved}",
+        f"wrdata {run_name(code, band)}.txt {saved}",
         ".endc",
         ".end",
         "",
     ])
+
+
+# PHASE OF THE AP HIGH-PASS
+# The AP band's phase at 1 kHz less the LFP band's, on the lfp and ap benches' circuit. The
+# LFP band's own high-pass lies near 2 Hz, so the difference is the AP high-pass's lead alone.
+def response_deck(header, netlist):
+    lines = circuit(RESPONSE)
+    modes = [line for line in lines if MODE_SOURCE.match(line)]
+    if modes != [AP_MODE]:
+        raise BenchError(f"{RESPONSE.name} must hold the one MODE source {AP_MODE!r}, not {modes}")
+    control = []
+    for band in ("ap", "lfp"):
+        if band == "lfp":
+            control.append("alter vmode dc=0")
+        control += [
+            "ac lin 1 1k 1k",
+            f"let {band}_phase_deg = 180/pi*ph(v(xafe.outp) - v(xafe.outn))",
+            f"let {band}_gain_1k_db = db(v(xafe.outp) - v(xafe.outn))",
+            f'echo "{band}_phase_deg = $&{band}_phase_deg"',
+            f'echo "{band}_gain_1k_db = $&{band}_gain_1k_db"',
+        ]
+    return "\n".join(["phase of each band at 1 khz", f".include {header}", f".include {netlist}", *lines,
+                      ".control", "set num_threads=1", *control, ".endc", ".end", ""])
+
+
+def read_lead(output):
+    """(lead of the AP high-pass at 1 kHz in degrees, the figures) from the response deck's log."""
+    figures = {}
+    for name, value in FIGURE.findall(output):
+        try:
+            figures[name] = float(value)
+        except ValueError:
+            raise BenchError(f"the response deck printed {name} = {value}") from None
+    for name in ("ap_phase_deg", "lfp_phase_deg", "ap_gain_1k_db", "lfp_gain_1k_db"):
+        if name not in figures or not math.isfinite(figures[name]):
+            raise BenchError(f"the response deck printed no {name}")
+    lead = (figures["ap_phase_deg"] - figures["lfp_phase_deg"] + 180) % 360 - 180
+    if not 0 < lead < 90:
+        raise BenchError(f"the AP band leads the LFP band by {lead:.2f} deg at 1 kHz, which no high-pass gives")
+    return lead, figures
+
+
+def measure_lead(folder, header, netlist):
+    return read_lead(run_ngspice("response", response_deck(header, netlist), folder))
 
 
 # RUNS
@@ -90,22 +176,29 @@ def run_ngspice(name, text, folder):
     return output
 
 
-def simulate(code, folder, header, netlist):
-    run_ngspice(f"code{code}", trim_deck(code, header, netlist), folder)
-    return folder / f"code{code}.txt"
+def simulate(code, folder, header, netlist, band="lfp", start_phase_deg=0.0):
+    name = run_name(code, band)
+    run_ngspice(name, trim_deck(code, header, netlist, band, start_phase_deg), folder)
+    return folder / f"{name}.txt"
 
 
-def fit(code, waves, folder, vdd):
-    """The amplitude ratio at one code. A channel that does not follow its input fails the fit, as in the channel bench."""
+def fit(code, waves, folder, vdd, band="lfp"):
+    """(code_ratio, residual_lsb) at one code. A channel that does not follow its input fails the fit, as in the
+    channel bench, whose window holds the in-phase amplitude."""
     low, high = (predicted_ratio(bound, code, NOMINAL) for bound in NOMINAL_RANGE)
-    report = folder / f"fit{code}.txt"
+    report = folder / f"fit_{run_name(code, band)}.txt"
+    command = [sys.executable, str(ROOT / "measure" / "sinefit.py"), str(waves), "--t0", str(SETTLE_FALL),
+               "--vdd", str(vdd), "--ratio-range", f"{low:.4f}", f"{high:.4f}", "--print-codes"]
+
+    # The AP band's first code still carries a start transient of about 4 LSB at tt, which
+    # is gone by the next. It is left out, and the 20 codes that remain are enough.
+    if band == "ap":
+        command += ["--after", str(AP_FIT_AFTER)]
     with open(report, "w") as out:
-        done = subprocess.run([sys.executable, str(ROOT / "measure" / "sinefit.py"), str(waves),
-                               "--t0", str(SETTLE_FALL), "--vdd", str(vdd), "--ratio-range", f"{low:.4f}", f"{high:.4f}"],
-                              stdout=out, stderr=subprocess.PIPE, text=True)
+        done = subprocess.run(command, stdout=out, stderr=subprocess.PIPE, text=True)
     if done.returncode:
-        raise BenchError(f"the sine fit failed at code {code}: {done.stderr.strip()}")
-    return read_ratio(report, MAX_RESIDUAL_LSB)
+        raise BenchError(f"the sine fit failed in {band} at code {code}: {done.stderr.strip()}")
+    return read_fit(report, MAX_RESIDUAL_LSB, "code_ratio")
 
 
 def cpu_seconds():
@@ -129,26 +222,49 @@ def main():
         print(f"error: {error}", file=sys.stderr)
         return 1
 
+    try:
+        lead, response = measure_lead(folder, header, netlist)
+    except BenchError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    # SETTLE's fall stores the input on C1, so the AP band's high-pass starts from rest. An
+    # electrode sine that starts there at minus the high-pass's lead leaves it no decaying term.
+    start_phases = {"lfp": 0.0, "ap": -lead}
+    residuals = {}
+
     def measure(code):
-        start = cpu_seconds()
-        ratio = fit(code, simulate(code, folder, header, netlist), folder, vdd)
-        print(f"code {code}: amplitude ratio {ratio:.5f}, {cpu_seconds() - start:.0f} s of CPU", file=sys.stderr)
-        return ratio
+        ratios = {}
+        for band in BANDS:
+            start = cpu_seconds()
+            waves = simulate(code, folder, header, netlist, band, start_phases[band])
+            ratios[band], residuals[code, band] = fit(code, waves, folder, vdd, band)
+            print(f"{band} at code {code}: code ratio {ratios[band]:.5f}, residual {residuals[code, band]:.3f} LSB, "
+                  f"{cpu_seconds() - start:.0f} s of CPU", file=sys.stderr)
+        return ratios
 
     try:
-        trim = search(measure)
-        room = read_headroom(folder / f"code{trim.code}.txt", vdd, FIRST_CODED_RAMP, LFP_END)
+        trim = search_bands(measure)
+        room = read_headroom(folder / f"{run_name(trim.code, trim.larger_band)}.txt", vdd, FIRST_CODED_RAMP, LFP_END)
     except (TrimError, BenchError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     if not trim.settled:
         print(f"the search stopped at its bound of {len(trim.ratios)} runs", file=sys.stderr)
 
-    print(f"ratio_code2 = {trim.ratios[2]:.5f}")
+    print(f"hp_lead_deg = {lead:.3f}")
+    print(f"ap_over_lfp_1k_db = {response['ap_gain_1k_db'] - response['lfp_gain_1k_db']:.3f}")
+    for code, ratios in trim.bands.items():
+        for band in BANDS:
+            print(f"ratio_{band}_code{code} = {ratios[band]:.5f}")
     print(f"trim_code = {trim.code}")
-    print(f"amplitude_ratio = {trim.ratio:.5f}")
-    print(f"full_scale_mv = {trim.full_scale_mv:.4f}")
     print(f"trim_runs = {len(trim.ratios)}")
+    for band in BANDS:
+        print(f"ratio_{band} = {trim.bands[trim.code][band]:.5f}")
+        print(f"residual_{band}_lsb = {residuals[trim.code, band]:.4f}")
+    for band in BANDS:
+        print(f"full_scale_{band}_mv = {trim.band_full_scale_mv(band):.4f}")
+    print(f"full_scale_mv = {trim.full_scale_mv:.4f}")
     print(f"crossing_cm_low_v = {room.crossing_low_v:.4f}")
     print(f"crossing_cm_high_v = {room.crossing_high_v:.4f}")
     print(f"crossing_cm_top_v = {room.crossing_top_v:.4f}")
