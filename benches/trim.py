@@ -25,7 +25,6 @@ SAVED = ["trk", "valid"] + [f"data{bit}" for bit in range(7, -1, -1)] + [
     "ramp", "comp", "xafe.holdp", "xafe.holdn", "xafe.r"]
 ERRORS = re.compile(r"(?mi)^\s*(error|fatal)\b|simulation\(s\) aborted|timestep too small|"
                     r"no such command|unable to open|^too (few|many) parameters")
-FIGURE = re.compile(r"(?m)^(\w+) = (\S+)\s*$")
 
 TRIM_SOURCE = re.compile(r"(?i)(vtrim([0-2])\s+\S+\s+\S+)\s")
 ELECTRODE = re.compile(r"(?i)^(vs([pn])\s+\S+\s+\S+\s+sin\(\s*\S+\s+\S+\s+\S+\s+\S+)\s*\)\s*$")
@@ -142,14 +141,16 @@ def response_deck(header, netlist):
 def read_lead(output):
     """(lead of the AP high-pass at 1 kHz in degrees, the figures) from the response deck's log."""
     figures = {}
-    for name, value in FIGURE.findall(output):
-        try:
-            figures[name] = float(value)
-        except ValueError:
-            raise BenchError(f"the response deck printed {name} = {value}") from None
     for name in ("ap_phase_deg", "lfp_phase_deg", "ap_gain_1k_db", "lfp_gain_1k_db"):
-        if name not in figures or not math.isfinite(figures[name]):
-            raise BenchError(f"the response deck printed no {name}")
+        found = re.findall(rf"(?m)^{name} = (\S+)\s*$", output)
+        if len(found) != 1:
+            raise BenchError(f"the response deck printed {len(found)} lines of {name}, not one")
+        try:
+            figures[name] = float(found[0])
+        except ValueError:
+            raise BenchError(f"the response deck printed {name} = {found[0]}") from None
+        if not math.isfinite(figures[name]):
+            raise BenchError(f"the response deck printed {name} = {found[0]}")
     lead = (figures["ap_phase_deg"] - figures["lfp_phase_deg"] + 180) % 360 - 180
     if not 0 < lead < 90:
         raise BenchError(f"the AP band leads the LFP band by {lead:.2f} deg at 1 kHz, which no high-pass gives")

@@ -177,7 +177,7 @@ def test_read_lead():
     assert figures["lfp_gain_1k_db"] == 39.9497
 
 
-@pytest.mark.parametrize("change", ["no lfp", "no ap", "text", "nan", "swapped", "no gain"])
+@pytest.mark.parametrize("change", ["no lfp", "no ap", "text", "nan", "swapped", "no gain", "twice"])
 def test_missing_or_garbled_response_fails(change):
     log = RESPONSE_LOG
     if change == "no lfp":
@@ -192,6 +192,8 @@ def test_missing_or_garbled_response_fails(change):
         log = log.replace("12.391", "X").replace("-4.57309", "12.391").replace("X", "-4.57309")
     elif change == "no gain":
         log = log.replace("ap_gain_1k_db = 40.7266\n", "")
+    elif change == "twice":
+        log += "ap_phase_deg = 12.5\n"
     with pytest.raises(trim.BenchError):
         trim.read_lead(log)
 
