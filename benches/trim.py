@@ -183,10 +183,13 @@ def simulate(code, folder, header, netlist, band="lfp", start_phase_deg=0.0):
     return folder / f"{name}.txt"
 
 
-def fit(code, waves, folder, vdd, band="lfp"):
+def fit(code, waves, folder, vdd, band="lfp", band_gain=1.0):
     """(code_ratio, residual_lsb) at one code. A channel that does not follow its input fails the fit, as in the
-    channel bench, whose window holds the in-phase amplitude."""
-    low, high = (predicted_ratio(bound, code, NOMINAL) for bound in NOMINAL_RANGE)
+    channel bench, whose window holds the in-phase amplitude. band_gain is the band's gain at 1 kHz over the LFP
+    band's, and scales the window."""
+    if not (math.isfinite(band_gain) and band_gain > 0):
+        raise BenchError(f"the {band} band's gain over the LFP band's is {band_gain}")
+    low, high = (predicted_ratio(bound, code, NOMINAL) * band_gain for bound in NOMINAL_RANGE)
     report = folder / f"fit_{run_name(code, band)}.txt"
     command = [sys.executable, str(ROOT / "measure" / "sinefit.py"), str(waves), "--t0", str(SETTLE_FALL),
                "--vdd", str(vdd), "--ratio-range", f"{low:.4f}", f"{high:.4f}", "--print-codes"]
@@ -232,6 +235,10 @@ def main():
     # SETTLE's fall stores the input on C1, so the AP band's high-pass starts from rest. An
     # electrode sine that starts there at minus the high-pass's lead leaves it no decaying term.
     start_phases = {"lfp": 0.0, "ap": -lead}
+
+    # The AP band's gain at 1 kHz stands above the LFP band's, by 0.75 dB at ss_cold, so its
+    # window is scaled by the two bands' gains at the same corner.
+    band_gains = {"lfp": 1.0, "ap": 10 ** ((response["ap_gain_1k_db"] - response["lfp_gain_1k_db"]) / 20)}
     residuals = {}
 
     def measure(code):
@@ -239,7 +246,7 @@ def main():
         for band in BANDS:
             start = cpu_seconds()
             waves = simulate(code, folder, header, netlist, band, start_phases[band])
-            ratios[band], residuals[code, band] = fit(code, waves, folder, vdd, band)
+            ratios[band], residuals[code, band] = fit(code, waves, folder, vdd, band, band_gains[band])
             print(f"{band} at code {code}: code ratio {ratios[band]:.5f}, residual {residuals[code, band]:.3f} LSB, "
                   f"{cpu_seconds() - start:.0f} s of CPU", file=sys.stderr)
         return ratios

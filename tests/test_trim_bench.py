@@ -294,3 +294,29 @@ def test_ap_fit_leaves_out_the_first_code(tmp_path, monkeypatch, band, passes):
     else:
         with pytest.raises(trim.TrimError, match="did not convert cleanly"):
             trim.fit(2, waves, tmp_path, 1.8, band)
+
+
+@pytest.mark.parametrize("band_gain, gain, passes", [(1.09, 1.215, True), (1.0, 1.215, False), (1.09, 0.85, False),
+                                                     (1.09, 0.9, True)])
+def test_ap_window_follows_the_band_gain(tmp_path, monkeypatch, band_gain, gain, passes):
+    times, codes = sine_codes(gain, 0.0)
+    waves = write_wrdata(tmp_path / "run.txt", frame_waveforms([None] + list(codes)))
+    monkeypatch.setattr(trim, "SETTLE_FALL", FRAME)
+    if passes:
+        assert trim.fit(2, waves, tmp_path, 1.8, "ap", band_gain)[0] == pytest.approx(gain, abs=0.005)
+    else:
+        with pytest.raises(trim.BenchError, match="outside"):
+            trim.fit(2, waves, tmp_path, 1.8, "ap", band_gain)
+
+
+@pytest.mark.parametrize("band_gain", [0.0, -1.09, float("nan")])
+def test_garbled_band_gain_fails(tmp_path, band_gain):
+    with pytest.raises(trim.BenchError, match="gain over"):
+        trim.fit(2, tmp_path / "run.txt", tmp_path, 1.8, "ap", band_gain)
+
+
+def test_bench_scales_the_ap_window_by_the_measured_band_gain(tmp_path, monkeypatch, capsys):
+    status, _, _ = run_bench(tmp_path, monkeypatch, {"lfp": 1.13, "ap": 1.235})
+    printed = figures(capsys.readouterr().out)
+    assert status == 0 and printed["ratio_ap_code2"] == pytest.approx(1.235, abs=0.005)
+    assert printed["trim_code"] == 7
