@@ -48,11 +48,13 @@ def expand(path, title=True):
 
 
 def circuit(path):
+    """The deck's lines outside its control block. Comments are left out, because some no longer hold once a
+    source is changed."""
     lines, control = [], False
     for line in expand(path):
         word = line.split()[0].lower() if line.split() else ""
         control = word == ".control" or control and word != ".endc"
-        if not (control or word in (".endc", ".end")):
+        if not (control or word in (".endc", ".end") or word.startswith("*")):
             lines.append(line)
     return lines
 
