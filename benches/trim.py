@@ -274,7 +274,6 @@ def main():
         print(f"residual_{band}_lsb = {residuals[trim.code, band]:.4f}")
     for band in BANDS:
         print(f"full_scale_{band}_mv = {trim.band_full_scale_mv(band):.4f}")
-    print(f"full_scale_mv = {trim.full_scale_mv:.4f}")
     print(f"crossing_cm_low_v = {room.crossing_low_v:.4f}")
     print(f"crossing_cm_high_v = {room.crossing_high_v:.4f}")
     print(f"crossing_cm_top_v = {room.crossing_top_v:.4f}")

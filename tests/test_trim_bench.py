@@ -257,7 +257,7 @@ def test_bench_picks_on_the_larger_band(tmp_path, monkeypatch, capsys, gains, la
     for band in ("lfp", "ap"):
         assert printed[f"ratio_{band}"] == pytest.approx(gains[band] * 16 / 20, abs=0.005)
         assert printed[f"full_scale_{band}_mv"] == pytest.approx(5 * 117 / 128 / (gains[band] * 16 / 20), abs=0.03)
-    assert printed["full_scale_mv"] == min(printed["full_scale_lfp_mv"], printed["full_scale_ap_mv"])
+    assert "full_scale_mv" not in printed
     assert rooms == [trim.run_name(6, larger) + ".txt"]
     assert sorted(decks) == ["ap_code2", "ap_code6", "code2", "code6", "response"]
     assert electrodes(decks["ap_code6"])["p"] == "0 2m 1k 51.25u 0 -16.9641"
