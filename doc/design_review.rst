@@ -229,3 +229,89 @@ the plan, the circuit follows the fix, and the run named last covers it.
        stays on the schematic; it moves the AP corner to 9 to 57 Hz. A layout fault, the
        deep n-well left out under the pseudo-resistor followers, is caught by LVS.
      - the fault check of both configurations in CI.
+
+Review of the signed-off channel
+--------------------------------
+
+The channel that first signed off was reviewed again from its netlists, benches, layout,
+model and logic. The rows below are the findings that the model, the trim, the logic
+bench and the fault mix answer. That review numbers its own findings from S1 again, so
+its S1 to S3 are not the S1 to S3 above. A review of the revised plan against its budgets
+added P2 and P5. The findings on the LNA's noise, flatness, mismatch and layout (S3's band,
+S4 to S10, S13, S14) and on the comparator (S6) are answered by the LNA's rebuild and the
+drawing of the converter, and have no row here yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * -
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - S1
+     - The model-agreement row compared the model's LFP gain with the same .ac sweep that the
+       model was fitted to. With C2 doubled the model's gain fell by 6 dB and the row still
+       read 0.003 dB.
+     - blocker
+     - The model bench runs the transistor channel at trim code 2 with the channel bench's
+       4 mV, 1 kHz sine in LFP and fits its 21 codes. The model converts the same stimulus
+       from the bench's own block runs, and the same frames go through the same fit.
+       gain_error_db is the magnitude of the ratio of the two code amplitudes. The .ac
+       comparison is only printed. A planted slip in the model's equations (the ramp's
+       slope taken from the step) reads 12 dB.
+     - model at every corner in CI (model_agreement); the fault ramp_slope_from_step in CI.
+   * - S2
+     - The model was linear, so its SNDR of 46.4 to 47.0 dB left out the LNA's 0.65 to 1.17%
+       of distortion at full scale.
+     - major
+     - The swing bench prints hd2_pct and hd3_pct. The model's LNA carries in AP a
+       memoryless polynomial with second, third and fifth-order terms, fitted at its own
+       corner to the harmonics of its own full-scale swing run. `make channel-sndr` runs the
+       transistor channel at tt on the model's SNDR tone for 128 frames beside the model
+       with its noise off.
+     - model at every corner in CI (model_sndr, stretch); the channel-sndr record at tt
+       (Design notes, Distortion in the model).
+   * - S3
+     - The AP band stands about 0.8 dB above the LFP band, and the trim was searched in LFP
+       only, so the AP full scale was 4.6 to 4.8 mV.
+     - blocker
+     - The trim converts the sine in both bands at code 2 and at its pick, picks on the
+       larger code amplitude, and prints each band's full scale, which rows hold at 5.0 mV.
+       The 3-bit trim cannot reach 5.0 mV in AP at ss_cold and sf_cold while the band
+       peaks; that row stays on the pending list with its figures until the LNA's band is
+       flat.
+     - trim at every corner in CI (full_scale_lfp, full_scale_ap).
+   * - S11
+     - The logic bench gave the comparator 90 ns, where it measures 231 to 270 ns.
+     - minor
+     - The logic bench runs twice, with no delay and with two whole clocks, the longest
+       that the comparator's budget allows. Inputs asked for codes that a long delay leaves
+       out of reach are aimed before the ramp and must read 0.
+     - logic in CI (logic_bench).
+   * - S12
+     - Only one planted fault patched a netlist.
+     - major
+     - lna_on_comparator_bias crosses the LNA's and the comparator's bias lines in the
+       analog top, which stays a schematic when every block is drawn. It halves the OTA's
+       currents, moves the model's LNA band, and fails ap_lowpass.
+     - the fault check of the channel's configuration in CI.
+   * - P2
+     - With AP 0.8 dB above LFP the trim runs out of codes in AP, and the plan's "highest
+       code" contradicted its own examples.
+     - major
+     - The search takes the lowest code whose larger code amplitude meets the limit, and
+       the AP full scale is printed at once and held pending where it is short.
+     - trim at ss_cold and sf_cold in CI.
+   * - P5
+     - A whole-chain run in the model bench, rerun by every fault aimed at the model, and a
+       trim in both bands would take CI past 30 minutes.
+     - major
+     - c2_two_units now fails lfp_gain, which sees the halved gain in seconds, so the only
+       fault that reruns the model bench is the model's own slip. The trim stays a bench
+       of its own, so that slip does not rerun the trim's AP and picked-code runs. The
+       netlist slip fails ap_lowpass, a small-signal row.
+     - CPU time of each bench at its slowest corner (Design notes, CPU time after the model
+       and trim changes).
+

@@ -1015,6 +1015,10 @@ recorded activity, and timing at the typical corner.
 
 ## The channel model
 
+This section records the first model bench. Its agreement row compared the model's LFP
+gain with the same .ac sweep that the model was fitted to, so it could not fail (design
+review S1). The bench as it stands is in The model against the transistor channel, below.
+
 The model bench (`model`, benches/model.py) sets the fourteen parameters of the real-number
 model from block runs at the corner being judged, writes them to model_params.txt in its
 run folder, and runs the model around the controller in Icarus. Each block run is one
@@ -1177,6 +1181,7 @@ catches it, because a fault reruns its row at every corner.
 | c2_two_units | layout/lna.py | layout | lfp_gain | lfp |
 | follower_without_deep_nwell | layout/lna.py | layout | LVS of lna | (lna configuration) |
 | count_from_ramp_start | rtl/controller.sv | logic | logic_bench | logic |
+| ramp_slope_from_step | model/channel_model.sv | model | model_agreement | model |
 
 lna_on_comparator_bias crosses the bias lines of the LNA and the comparator in the analog
 top, which stays a schematic when every block is drawn. The OTA then runs from the
@@ -1190,4 +1195,179 @@ c2_two_units first failed model_gain, which reran the whole model bench at every
 The lfp bench sees the same halved gain in seconds: on a patched copy it read
 gain_1k_db 33.93 to 33.97 dB over the four ends at tt (lfp, extracted LNA), so the fault now
 fails lfp_gain.
+
+ramp_slope_from_step lets the model's top-plate difference fall during RAMP at the step's
+slope, the parameter on the line above the ramp's. The step runs four unit sinks and the
+ramp one, so the model's codes shrink to a quarter around code 32 while the transistor
+channel is unchanged. On a patched copy the model bench read gain_error_db 12.03 dB at tt
+(model, against the extracted LNA's channel). At the other corners the step-to-ramp ratio
+of the block runs is 3.97 to 4.01, so the figure is 12.0 to 12.1 dB there, and the model's
+codes stay between about 4 and 63, so none clips and the fit holds. The model slip is the
+only fault that reruns the model bench.
+
+## The model against the transistor channel
+
+The model bench now takes the agreement on the whole chain. It runs the channel bench's
+circuit at trim code 2 through the run's header and netlist (LNA on its extraction, the
+other blocks on their schematics, the co-simulated controller), with the 4 mV, 1 kHz sine
+in LFP from SETTLE's fall at 51.25 us to the change of band at 1.152 ms, and fits the 21
+codes held in that time with the channel's sine fit (measure/sinefit.py). The model, with
+the parameters of the bench's own block runs, converts the same stimulus from its own
+SETTLE fall, and the codes of the same 21 hold edges go through the same fit. The model's
+noise is set to zero for this run, because ngspice's devices are silent in a transient.
+gain_error_db is the magnitude of 20·log10 of the model's fitted code amplitude over the
+transistors', and gain_ratio_db beside it keeps the sign. The .ac comparison of the first
+bench stays as a printed diagnostic (ac_model_minus_transistors_db) that no row judges.
+gain_1k_db is still the model's LNA output at 1 kHz in LFP, now from the same noise-free run.
+
+| Corner | Code amplitude, transistors | Code amplitude, model | gain_ratio_db | Code phase, transistors | Code phase, model | CPU |
+|---|---|---|---|---|---|---|
+| tt | 102.10 | 102.70 | +0.051 | −6.05° | −4.40° | 106 s |
+| ss_cold | 115.92 | 116.77 | +0.063 | −6.90° | −5.31° | 157 s |
+| ff_hot | 89.63 | 90.43 | +0.077 | −5.88° | −4.08° | 124 s |
+| sf_cold | 115.53 | 116.00 | +0.036 | −6.95° | −5.51° | 153 s |
+| fs_hot | 90.53 | 90.91 | +0.037 | −5.81° | −3.97° | 131 s |
+
+All from `signoff sim signoff/dawrel.toml model --corner CORNER`, one corner at a time,
+before the fifth-order term of the next section was added (which acts in AP only). The
+transistor column is the extracted LNA core with the other blocks on their schematics. The
+channel run takes 74 to 90 s of the CPU times given, on a machine shared with other runs.
+A rerun at tt with the fifth-order term gave the same gain_error_db, 0.051 dB.
+
+The model's codes lead the transistors' by 1.4 to 1.9 degrees at every corner, about 4 us
+at 1 kHz. The LNA itself is not the cause: a scratch .ac run of the model bench's lfp deck
+at tt gives −4.57 degrees at 1 kHz on the extracted core, against −4.40 degrees for the
+fitted first-order band. A scratch transient of the channel bench's circuit at tt to
+0.4 ms, saving the LNA outputs and the held nodes, shows the cause. As each frame starts
+tracking, the ramp and step nodes return to VDD, and the hold capacitors pull the LNA
+outputs by about 15% of the previous held value (55 mV at a 396 mV output in frame 6). The
+LNA does not quite recover within the 28 clocks of tracking, so each held value keeps a
+little of the one before. Its LNA output at the hold edges, fitted over frames 2 to 7, lags
+the .ac phase by 1.8 degrees. The same memory accounts for the transistors' slightly
+smaller code amplitude (0.04 to 0.08 dB). The model holds no such memory, and the
+agreement row allows 0.5 dB.
+
+With C2 drawn as two units (c2_two_units on a copy, `make gds`, model bench at tt) both
+sides fall to about 51.4 codes, gain_error_db reads 0.010 dB and model_gain fails at
+33.97 dB. A slip in a block moves both sides alike, which is what the model is for, and the
+block's own rows catch it (lfp_gain here). A slip in the model's equations moves only the
+model, which ramp_slope_from_step shows (see The fault mix).
+
+## Full scale in both bands
+
+The trim search now converts the 1 kHz, 4 mV sine in both bands at every code that it runs,
+and picks the lowest code whose larger code amplitude of the two bands is at most 117/128
+of ideal, with the same search as before run on the larger ratio. The code amplitude is
+now the fitted peak amplitude over 102.4 codes (code_ratio from measure/sinefit.py). The AP
+band leads by 13 to 21 degrees at 1 kHz, so its in-phase part would understate the peak
+by 3 to 7%. The bench prints each band's ratio at code 2 and at the pick, and
+full_scale_lfp_mv and full_scale_ap_mv, each 5 mV × 117 / (128 × ratio) at the pick.
+Its headroom figures now come from the AP run at the pick, because AP is the larger band
+at every corner.
+
+The AP run is the channel bench with MODE high from the start. SETTLE's fall stores the
+input on C1, so the AP high-pass starts from rest, and a sine that starts at zero phase
+then leaves a decaying term of about G·A·sin(phi), 20 to 30 codes, which ruins a fit over
+1.1 ms. We start the electrode sine at minus the high-pass lead instead, which removes
+that term. The lead is taken at the same corner from a short .ac run on the ap bench's
+circuit, as the AP phase at 1 kHz less the LFP phase, because the LFP band's own corner
+near 2 Hz leaves only the high-pass part in that difference. A scratch AP run at code 2 at
+ss_cold with the sine at zero phase read 1.160 of ideal with a residual of 3.74 LSB, which
+the trim's 2 LSB rule refuses; with the −14.27 degree start it read 1.237 and 0.93 LSB.
+
+A faster transient remains in AP, with a time constant of 25 to 70 us, which we take to be
+the faster mode of the feedback ladder that makes the AP band peak; that is not shown. It
+raises the first AP code by 3 to 7 LSB, so the AP fit leaves that code out (sinefit's
+--after) and keeps 20. The ratio moves by less than 0.1%. The AP fit's sanity window is
+the channel's 0.8 to 1.2, scaled by the code and by the AP band's gain at 1 kHz over the
+LFP band's from the same .ac run, because the AP band reads 1.22 of ideal at code 2 at
+ss_cold.
+
+| | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| High-pass lead at 1 kHz (hp_lead_deg) | 16.96° | 14.27° | 19.77° | 13.30° | 21.22° |
+| AP over LFP at 1 kHz (.ac) | 0.777 dB | 0.746 dB | 0.816 dB | 0.777 dB | 0.758 dB |
+| Ratio at code 2, LFP and AP | 0.9971, 1.0950 | 1.1321, 1.2368 | 0.8753, 0.9671 | 1.1282, 1.2292 | 0.8841, 0.9687 |
+| Pick (LFP-only pick before) | 6 (4) | 7 (6) | 3 (2) | 7 (6) | 3 (2) |
+| Ratio at the pick, LFP and AP | 0.7999, 0.8791 | 0.8654, 0.9443 | 0.8266, 0.9098 | 0.8621, 0.9420 | 0.8341, 0.9119 |
+| full_scale_lfp_mv | 5.714 | 5.281 | 5.529 | 5.301 | 5.479 |
+| full_scale_ap_mv | 5.199 | 4.840 | 5.023 | 4.852 | 5.012 |
+| Residual at the pick, LFP and AP | 0.37, 0.61 LSB | 0.46, 0.94 LSB | 0.39, 0.71 LSB | 0.42, 0.66 LSB | 0.36, 0.67 LSB |
+| Crossing carried to count 255 | −0.103 V | −0.114 V | 0.008 V | −0.130 V | 0.061 V |
+| CPU, whole bench | 340 s | 350 s | 300 s | 357 s | 329 s |
+
+All from `signoff sim signoff/dawrel.toml trim --corner CORNER`, one corner at a time, on
+the extracted LNA core with the other blocks on their schematics. Every corner needed two
+codes, code 2 and the pick, so four channel runs of 70 to 94 s each.
+
+- At ss_cold and sf_cold even code 7 leaves 4.84 and 4.85 mV in AP, while LFP reaches 5.28
+  and 5.30 mV. The AP band stands about 0.8 dB above the LFP band, the 3-bit trim runs out
+  of codes, and full_scale_ap stays on the pending list with these figures until the
+  LNA's band is flat.
+- The picks move up by one or two codes, so the ramp current rises and the comparator's
+  crossing falls lower at the top codes. It is now below ground at count 255 at tt too
+  (−0.10 V), and at ss_cold and sf_cold real trips already reach −0.03 and −0.05 V. The
+  comparator_range item on the pending list carries these figures. The codes still follow
+  the sine at every pick (residual at most 0.94 LSB).
+
+## Distortion in the model
+
+The swing bench now prints hd2_pct and hd3_pct beside thd_pct, each read by correlation at
+its own frequency. Its record first ran to 8 ms inclusive, so the last point repeated the
+first phase and biased every correlation by about 7e-5 V, twice the second harmonic. The
+run now stops one step short of 8 ms, which moved thd_pct at tt from 0.906 to 0.894% and
+hd2_pct from 0.012 to 0.007%.
+
+| Corner | thd_pct | hd2_pct | hd3_pct | gain_change_db |
+|---|---|---|---|---|
+| tt | 0.894 | 0.0070 | 0.891 | 0.019 |
+| ss_cold | 0.749 | 0.0177 | 0.746 | 0.034 |
+| ff_hot | 0.911 | 0.0022 | 0.909 | 0.075 |
+| sf_cold | 0.644 | 0.0257 | 0.641 | 0.080 |
+| fs_hot | 1.146 | 0.0080 | 1.140 | 0.079 |
+
+All from `signoff sim signoff/dawrel.toml swing --corner CORNER` on the extracted LNA, at
+most 20 s of CPU (sf_cold).
+
+In AP the model's LNA output is v + k2·v² + k3·v³ + k5·v⁵ plus the offset, with v the
+linear band output (ap_k2_per_v, ap_k3_per_v2, ap_k5_per_v4). In LFP the pseudo-resistors
+carry almost none of the signal current at 1 kHz, so the polynomial is left out there. The
+model bench runs the swing bench's circuit itself at its corner and reads the second,
+third and fifth harmonics of the output, each with its whole amplitude and the sign of its
+part along the term that a memoryless polynomial gives. The LNA's distortion is not quite
+memoryless: the third harmonic lies 21 to 38 degrees off that line (swing_hd3_skew_deg).
+
+The first model carried a cubic alone, and the record below missed its aim of 1 dB. The
+LNA's third harmonic grows more slowly than the square of the amplitude near full scale:
+0.25% at 2.5 mV, 0.53% at 3.5 mV, 0.71% at 4.16 mV and 0.89% at 5 mV (scratch runs of the
+swing circuit at tt). A cubic fitted at full scale then gives only 0.55% at the record's
+4.16 mV. The fifth harmonic of the same full-scale run sets a fifth-order term that bends
+the third harmonic the same way (k3 = −0.152 V⁻², k5 = 0.106 V⁻⁴ at tt), and it predicts
+0.68% at 4.16 mV.
+
+`make channel-sndr` is the long transistor record (benches/records.toml, one command bench
+at tt, not in CI). It runs the model bench's block runs at tt, then the channel bench's
+circuit at trim code 2 in AP, with the model's SNDR tone (13/256 of the frame rate,
+1015.625 Hz, at 0.9 of the code range from the model's own parameters, 4.16 mV). The
+high-pass transient from SETTLE's fall is left to decay for 80 frames (4 ms, about eight
+time constants), and the next 128 codes, at 128 distinct phases, are fitted by
+measure/sndr.py. The model converts the same tone with its noise off, and its codes of the
+same frames go through the same fit.
+
+| Run | Transistors | Model, noise off | Difference |
+|---|---|---|---|
+| cubic only (first record) | 41.40 dB, 116.54 codes, 0.70 LSB | 43.72 dB, 113.30 codes, 0.52 LSB | 2.32 dB |
+| with the fifth-order term, `make channel-sndr` at tt | 41.40 dB, 116.54 codes, 0.70 LSB | 42.35 dB, 112.92 codes, 0.61 LSB | 0.95 dB |
+
+The transistor side is the extracted LNA core with the other blocks on their schematics,
+and took 706 s of CPU for its 8.4 ms. Neither side has a code at 0 or 255. The remaining
+0.95 dB is mostly the converter's own harmonics, which the model does not carry: a second
+harmonic of 0.115 codes and a fifth of 0.132 codes in the transistor codes, against 0.004
+and 0.048 codes from the LNA alone (first record). The transistors' code amplitude is 3.1%
+larger than the model's, because the fitted first-order AP band lies 0.13 dB under the
+peaked response at 1 kHz and the model's polynomial compresses its fundamental a little.
+
+With its noise on, the model's SNDR (sndr_db, stretch) is 39.7 to 45.4 dB over the five
+corners with the cubic alone (model bench, first runs), against 46.4 to 47.0 dB for the
+linear model. The figures with the fifth-order term are those of the CI sign-off run.
 
