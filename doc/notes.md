@@ -1371,3 +1371,9 @@ With its noise on, the model's SNDR (sndr_db, stretch) is 39.7 to 45.4 dB over t
 corners with the cubic alone (model bench, first runs), against 46.4 to 47.0 dB for the
 linear model. The figures with the fifth-order term are those of the CI sign-off run.
 
+`make model-spectrum` was rerun with the fifth-order term (model bench at tt, then 2048
+codes in AP): SNDR 42.0 dB and ENOB 6.69, against 46.8 dB for the linear model, with the
+third harmonic at −44.9 dBFS the largest bin besides the tone, the fifth at −71.1 dBFS and
+the second at −84.2 dBFS. `make model-transfer` runs in LFP, where the polynomial is left
+out, and was not rerun.
+
