@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import sinefit  # noqa: E402
 import trim  # noqa: E402
 from sndr import SndrError, fit_sine, read_codes, select  # noqa: E402
-from trim import BenchError, cpu_seconds, expand, run_ngspice, signoff_environment  # noqa: E402
+from trim import BenchError, circuit, cpu_seconds, expand, run_ngspice, signoff_environment  # noqa: E402
 
 LFP_DECK = ROOT / "benches" / "lfp.sp"
 AP_DECK = ROOT / "benches" / "ap.sp"
@@ -76,17 +76,6 @@ FIGURE = re.compile(r"(?m)^(\w+) = (\S+)\s*$")
 
 
 # DECKS
-def circuit(deck):
-    """The lines of a bench deck outside its control block, includes written out."""
-    lines, control = [], False
-    for line in expand(deck):
-        word = line.split()[0].lower() if line.split() else ""
-        control = word == ".control" or control and word != ".endc"
-        if not (control or word in (".endc", ".end")):
-            lines.append(line)
-    return lines
-
-
 def deck(title, header, netlist, lines, control):
     return "\n".join([title, f".include {header}", f".include {netlist}", *lines,
                       ".control", "set num_threads=1", *control, ".endc", ".end", ""])
