@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import concurrent.futures
 import dataclasses
 import math
 import re
@@ -15,7 +16,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import sinefit  # noqa: E402
 import trim  # noqa: E402
 from sndr import SndrError, fit_sine, read_codes, select  # noqa: E402
-from trim import BenchError, circuit, cpu_seconds, expand, run_ngspice, signoff_environment  # noqa: E402
+from trim import BenchError, circuit, expand, run_ngspice, signoff_environment  # noqa: E402
 
 LFP_DECK = ROOT / "benches" / "lfp.sp"
 AP_DECK = ROOT / "benches" / "ap.sp"
@@ -564,10 +565,10 @@ def compare(transistor_times, transistor_codes, model_times, model_codes):
 
 
 # BLOCK RUNS
-def block_parameters(folder, header, netlist, vdd, timed):
+def block_parameters(folder, header, netlist, vdd):
     """The model's parameters from the block runs at the corner, and what the runs measured on the way."""
-    lfp = timed("lfp", lna_deck("lfp", header, netlist))
-    ap = timed("ap", lna_deck("ap", header, netlist))
+    lfp = simulate("lfp", lna_deck("lfp", header, netlist), folder)
+    ap = simulate("ap", lna_deck("ap", header, netlist), folder)
     lfp_response = read_response(folder / "lfp_ac.txt")
     ap_response = read_response(folder / "ap_ac.txt")
     lfp_gain, lfp_hp, lfp_lp = fit_band(*lfp_response)
@@ -575,16 +576,16 @@ def block_parameters(folder, header, netlist, vdd, timed):
     output_noise = figure(ap, "ap_output_noise_vrms", "ap")
     offsets = [figure(lfp, "lfp_output_offset_v", "lfp"), figure(ap, "ap_output_offset_v", "ap")]
 
-    swing = timed("swing", swing_deck(header, netlist))
+    swing = simulate("swing", swing_deck(header, netlist), folder)
     small_gain = figure(swing, "swing_small_gain", "swing")
     if small_gain < SWING_MIN_GAIN:
         raise BenchError(f"the swing run's gain is {small_gain:.3g}, so its operating point is not the working one")
     measured = distortion(*read_swing(folder / "swing.txt"), SWING_FREQUENCY)
     k2, k3, k5 = polynomial(measured)
 
-    timed("converter", converter_deck(header, netlist))
+    simulate("converter", converter_deck(header, netlist), folder)
     frames = measure_frames(read_converter(folder / "converter.txt"), vdd)
-    timed("comparator", comparator_deck(header, netlist, [frame["common"] for frame in frames], vdd))
+    simulate("comparator", comparator_deck(header, netlist, [frame["common"] for frame in frames], vdd), folder)
     cmp_offsets = [comparator_trip(folder / f"comparator{number}.txt") for number in range(len(frames))]
 
     # The model has one offset for both bands, so it takes the mean of the two.
@@ -606,54 +607,47 @@ def quiet(folder, parameters):
     return write_parameters(folder / "model_params_quiet.txt", {**parameters, "noise_v_per_rthz": 0.0})
 
 
-def timed_runs(folder):
-    """simulate() in the run folder, with each run's CPU time on stderr."""
-    def timed(name, text):
-        start = cpu_seconds()
-        figures = simulate(name, text, folder)
-        print(f"{name}: {cpu_seconds() - start:.0f} s of CPU", file=sys.stderr)
-        return figures
-    return timed
-
-
 def main():
     try:
         folder, header, netlist, vdd = signoff_environment()
     except BenchError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    timed = timed_runs(folder)
 
     try:
-        # BLOCKS
-        parameters, found = block_parameters(folder, header, netlist, vdd, timed)
-        params = write_parameters(folder / "model_params.txt", parameters)
-        silent = quiet(folder, parameters)
-        model = compile_model(folder)
+        # The transistor channel takes more than half of the bench's CPU and needs nothing
+        # from the block runs, so it runs beside them in a second ngspice process.
+        with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+            channel = pool.submit(run_channel, folder, header, netlist, vdd)
 
-        # TRANSISTOR CHANNEL
-        start = cpu_seconds()
-        transistor_times, transistor_codes = run_channel(folder, header, netlist, vdd)
-        print(f"channel: {cpu_seconds() - start:.0f} s of CPU", file=sys.stderr)
+            # BLOCKS
+            parameters, found = block_parameters(folder, header, netlist, vdd)
+            params = write_parameters(folder / "model_params.txt", parameters)
+            silent = quiet(folder, parameters)
+            model = compile_model(folder)
 
-        # MODEL ON THE SAME STIMULUS
-        run_model(model, folder, "model_agreement", silent, mode=0, frames=GAIN_FRAMES,
-                  amplitude=AGREEMENT_AMPLITUDE_V, frequency=AGREEMENT_FREQUENCY,
-                  lna=folder / "model_agreement_lna.txt", codes=folder / "model_agreement_codes.txt")
+            # MODEL ON THE CHANNEL'S STIMULUS
+            run_model(model, folder, "model_agreement", silent, mode=0, frames=GAIN_FRAMES,
+                      amplitude=AGREEMENT_AMPLITUDE_V, frequency=AGREEMENT_FREQUENCY,
+                      lna=folder / "model_agreement_lna.txt", codes=folder / "model_agreement_codes.txt")
+            model_db = lna_gain_db(folder / "model_agreement_lna.txt", AGREEMENT_AMPLITUDE_V, AGREEMENT_FREQUENCY,
+                                   GAIN_AFTER)
+
+            # SNDR IN AP, WITH NOISE AND DISTORTION
+            frequency = SNDR_CYCLES / SNDR_CODES / (FRAME_CLOCKS * CLOCK)
+            amplitude = SNDR_CODE_AMPLITUDE / code_gain(parameters, frequency)
+            run_model(model, folder, "model_sndr", params, mode=1, frames=SNDR_SKIP_FRAMES + SNDR_CODES + 1,
+                      amplitude=f"{amplitude:.6e}", frequency=f"{frequency:.9g}",
+                      codes=folder / "model_sndr_codes.txt")
+            times, codes = select(*read_codes(folder / "model_sndr_codes.txt"), SNDR_AFTER, SNDR_CODES)
+            fit = fit_sine(times, codes, frequency)
+            sndr_db = fit.sndr_db
+
+            # TRANSISTOR CHANNEL AGAINST THE MODEL
+            transistor_times, transistor_codes = channel.result()
         transistors, model_fit = compare(transistor_times, transistor_codes,
                                          *read_codes(folder / "model_agreement_codes.txt"))
         ratio_db = amplitude_ratio_db(model_fit.amplitude, transistors.amplitude)
-        model_db = lna_gain_db(folder / "model_agreement_lna.txt", AGREEMENT_AMPLITUDE_V, AGREEMENT_FREQUENCY,
-                               GAIN_AFTER)
-
-        # SNDR IN AP, WITH NOISE AND DISTORTION
-        frequency = SNDR_CYCLES / SNDR_CODES / (FRAME_CLOCKS * CLOCK)
-        amplitude = SNDR_CODE_AMPLITUDE / code_gain(parameters, frequency)
-        run_model(model, folder, "model_sndr", params, mode=1, frames=SNDR_SKIP_FRAMES + SNDR_CODES + 1,
-                  amplitude=f"{amplitude:.6e}", frequency=f"{frequency:.9g}", codes=folder / "model_sndr_codes.txt")
-        times, codes = select(*read_codes(folder / "model_sndr_codes.txt"), SNDR_AFTER, SNDR_CODES)
-        fit = fit_sine(times, codes, frequency)
-        sndr_db = fit.sndr_db
     except (BenchError, SndrError, sinefit.SineFitError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

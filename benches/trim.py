@@ -165,16 +165,23 @@ def measure_lead(folder, header, netlist):
 
 # RUNS
 def run_ngspice(name, text, folder):
-    """Runs one deck in the run folder, and returns its log's text."""
+    """Runs one deck in the run folder, prints its own CPU time on stderr, and returns its log's text.
+
+    The time is the run's own, from its exit status, so runs that overlap in other threads
+    do not add to it.
+    """
     deck = folder / f"{name}.sp"
     deck.write_text(text)
     log = folder / f"{name}.log"
     with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    print(f"{name}: {usage.ru_utime + usage.ru_stime:.0f} s of CPU", file=sys.stderr)
     output = log.read_text(errors="replace")
     failed = ERRORS.search(output)
-    if done.returncode or failed:
-        reason = failed[0].strip() if failed else f"exit code {done.returncode}"
+    if process.returncode or failed:
+        reason = failed[0].strip() if failed else f"exit code {process.returncode}"
         raise BenchError(f"ngspice failed in {name}: {reason}; see {log}")
     return output
 

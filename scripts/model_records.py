@@ -173,15 +173,14 @@ def fitted_codes(times, codes):
 
 def record_channel_sndr():
     folder, header, netlist, vdd = trim.signoff_environment()
-    timed = bench.timed_runs(folder)
-    parameters, _ = bench.block_parameters(folder, header, netlist, vdd, timed)
+    parameters, _ = bench.block_parameters(folder, header, netlist, vdd)
     bench.write_parameters(folder / "model_params.txt", parameters)
     silent = bench.quiet(folder, parameters)
     model = bench.compile_model(folder)
 
     frequency = RECORD_CYCLES / 256 / FRAME
     amplitude = bench.SNDR_CODE_AMPLITUDE / bench.code_gain(parameters, frequency)
-    timed("channel_record", record_deck(header, netlist, amplitude, frequency))
+    bench.simulate("channel_record", record_deck(header, netlist, amplitude, frequency), folder)
     samples = sinefit.read_wrdata(folder / "channel_record.txt", vdd)
     times, codes = fitted_codes([time - trim.SETTLE_FALL for time, _ in samples], [code for _, code in samples])
 
