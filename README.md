@@ -38,8 +38,12 @@ and 70 C within each corner, and cmrr and offset run 30 fixed-seed mismatch samp
 every corner. Power and the code amplitude are judged at tt only, and the logic rows run
 once, because no analog corner bears on them. The two stretch goals on the LNA are
 missed. Noise is the .noise estimate. Every row is taken with the full-scale trim at code
-2, except full_scale, which the trim bench takes at the code that its search picks. What
-is not met or not built is listed in signoff/pending.
+2, except full_scale_lfp and full_scale_ap, which the trim bench takes at the code that its
+search picks. The AP band stands 0.75 to 0.82 dB above the LFP band at 1 kHz, so the search
+picks on AP, and at ss_cold and sf_cold even the top code leaves the AP full scale under
+5.0 mV. That row is the one item on signoff/pending that fails, and the channel's
+configuration ends SIGNOFF OPEN. signoff/pending lists everything that is not met or not
+built.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Bench | From |
 |---|---|---|---|---|---|---|---|---|
@@ -56,8 +60,8 @@ is not met or not built is listed in signoff/pending.
 | Start-up (startup) | at most 100 us | 29.8 us | 77.1 us | 57.6 us | 62.1 us | 65.0 us | startup | extracted |
 | Band change, LFP to AP (mode_change_to_ap) | at most 100 us | 7.0 us | 7.2 us | 7.8 us | 8.5 us | 23.6 us | startup | extracted |
 | Band change, AP to LFP (mode_change_to_lfp) | at most 100 us | 3.4 us | 1.5 us | 11.9 us | 0.2 us | 94.8 us | startup | extracted |
-| AP gain change at full scale (ap_swing_gain) | at most 1 dB | 0.01 dB | 0.04 dB | 0.07 dB | 0.08 dB | 0.08 dB | swing | extracted |
-| AP distortion at full scale (ap_swing_distortion) | at most 4% | 0.91% | 0.75% | 0.93% | 0.65% | 1.17% | swing | extracted |
+| AP gain change at full scale (ap_swing_gain) | at most 1 dB | 0.02 dB | 0.03 dB | 0.08 dB | 0.08 dB | 0.08 dB | swing | extracted |
+| AP distortion at full scale (ap_swing_distortion) | at most 4% | 0.89% | 0.75% | 0.91% | 0.64% | 1.15% | swing | extracted |
 | Offset, mean of 30 samples (offset_mean) | −4 to 4 LSB | −0.30 LSB | 0.32 LSB | −0.84 LSB | 0.32 LSB | −1.19 LSB | offset | extracted |
 | Offset, sigma of 30 samples (offset_sigma) | at most 2 LSB | 0.75 LSB | 0.72 LSB | 0.74 LSB | 0.70 LSB | 0.91 LSB | offset | extracted |
 | Power, larger of the two bands (power) | at most 45 uW at tt | 34.7 uW | 28.5 uW, not judged | 42.8 uW, not judged | 31.7 uW, not judged | 43.4 uW, not judged | channel | extracted |
@@ -67,11 +71,12 @@ is not met or not built is listed in signoff/pending.
 | Step settling to 1% (lna_step_settling) | at most 74 us | 57.6 us | 67.7 us | 55.5 us | 69.0 us | 55.3 us | lna_step | extracted |
 | Step overshoot with SETTLE high (lna_settle_step_overshoot) | at most 8.8% | 0.001% | 0.251% | 0.060% | 0.001% | 0.043% | lna_step | extracted |
 | Step settling with SETTLE high (lna_settle_step_settling) | at most 3.1 us | 2.49 us | 2.04 us | 2.41 us | 2.91 us | 2.33 us | lna_step | extracted |
-| Full scale at the trim code (full_scale) | at least 5.0 mV | 5.18 mV, code 4 | 5.07 mV, code 6 | 5.25 mV, code 2 | 5.09 mV, code 6 | 5.20 mV, code 2 | trim | extracted |
-| LFP gain at 1 kHz from the model (model_gain) | 39 to 41 dB | 39.95 dB | 39.91 dB | 39.95 dB | 39.92 dB | 39.96 dB | model | model |
-| Model against transistors, LFP gain at 1 kHz (model_agreement) | at most 0.5 dB | 0.003 dB | 0.002 dB | 0.002 dB | 0.002 dB | 0.002 dB | model | model and extracted |
-| SNDR of a 1 kHz sine in AP mode, stretch (model_sndr) | none | 46.7 dB | 46.4 dB | 46.5 dB | 46.4 dB | 47.0 dB | model | model |
-| Failures of the logic bench around the model (logic_bench) | 0 | 0 of 547,651 checks | | | | | logic | RTL |
+| Full scale in LFP at the trim code (full_scale_lfp) | at least 5.0 mV | 5.71 mV, code 6 | 5.28 mV, code 7 | 5.53 mV, code 3 | 5.30 mV, code 7 | 5.48 mV, code 3 | trim | extracted |
+| Full scale in AP at the trim code (full_scale_ap) | at least 5.0 mV | 5.20 mV, code 6 | 4.84 mV, code 7, missed, pending | 5.02 mV, code 3 | 4.85 mV, code 7, missed, pending | 5.01 mV, code 3 | trim | extracted |
+| LFP gain at 1 kHz from the model (model_gain) | 39 to 41 dB | 39.95 dB | 39.92 dB | 39.95 dB | 39.92 dB | 39.96 dB | model | model |
+| Model against transistors, code amplitude of a 4 mV, 1 kHz sine in LFP at code 2 (model_agreement) | at most 0.5 dB | 0.051 dB | 0.063 dB | 0.077 dB | 0.036 dB | 0.037 dB | model | model and extracted |
+| SNDR of a 1 kHz sine in AP mode, with the LNA's distortion, stretch (model_sndr) | none | 41.8 dB | 44.0 dB | 40.6 dB | 44.5 dB | 40.5 dB | model | model |
+| Failures of the logic bench around the model, comparator delay none and two clocks (logic_bench) | 0 | 0 of 1,095,302 checks | | | | | logic | RTL |
 | Unknown outputs after reset, RTL and gate netlist (logic_reset) | 0 | 0 | | | | | reset | RTL |
 | Routing and DRC violations (flow_violations) | 0 | 0 | | | | | flow | routed |
 | Worst slack, slow corner, 5% derate (flow_slack_slow) | at least 0 ns | 0.157 ns | | | | | flow | routed |
@@ -89,6 +94,18 @@ Analog and logic power are given apart:
 The logic figure assumes an input activity of 0.1, and the 45 uW limit applies to the
 analog figure alone. doc/datasheet.md gives the ports, the frame, the trim, the model's
 parameters at each corner, the controller's flow and the plots.
+
+The model is held to the transistors on the whole chain. The model bench runs the
+transistor channel at trim code 2 with the channel bench's 4 mV, 1 kHz sine in LFP, and
+the model converts the same stimulus from the bench's own block runs, so a slip in the
+model's equations fails model_agreement (the planted slip reads 12 dB). The model's LNA
+carries the distortion that its own swing run measures, so its SNDR includes it. On the
+model's SNDR tone at tt the transistor channel reads 41.40 dB and the model, with its noise
+off, 42.35 dB (`make channel-sndr`, a run outside CI).
+
+No row bounds the band's flatness yet. The ap and lfp benches print peaking_db, each
+band's highest gain over the LFP gain at 1 kHz: 0.70 to 0.90 dB in LFP and 0.80 to 1.02 dB
+in AP over the corners and ends, from the same CI run.
 
 ### The drawn LNA core
 
@@ -129,7 +146,9 @@ make test       # the controller's Icarus benches, the measurement tests and a c
 block benches and the shortest channel benches once at the four crossings that the corners
 leave out, `make flow-bench` takes the controller through the stock OpenROAD flow and prints its
 violations, slack and power, `make logic-bench` runs the controller's self-checking bench around
-the model, `make model-spectrum` and `make model-transfer` make the long records on the model,
+the model at the comparator's shortest and longest delay, `make model-spectrum` and
+`make model-transfer` make the long records on the model, `make channel-sndr` runs the
+long SNDR record on the transistor channel at tt beside the model (about 12 minutes),
 and `make plots` redraws the plots below. CI runs `.ci/run`, which builds from source, runs `make test`, prints
 signoff/pending and signs off every configuration in signoff/.
 
@@ -158,7 +177,7 @@ LNA core and draws the core's layout, and from `make model-spectrum`, on the mod
 | rtl/ | The controller and its co-simulation wrapper |
 | model/ | The real-number model of the channel and its stimulus testbench |
 | flow/ | The controller's configuration, constraints and scripts for the stock OpenROAD flow |
-| benches/ | ngspice decks of the sign-off rows, the trim bench, and the crossings configuration; benches/blocks holds the block benches |
+| benches/ | ngspice decks of the sign-off rows, the trim and model benches, the crossings configuration and the configuration of the long transistor record; benches/blocks holds the block benches |
 | measure/ | The sine fit of the channel bench, the SNDR fit and code transfer of the model, the full-scale trim search, the extracted coupling of the LNA core and the figures of the controller's flow |
 | signoff/ | The sign-off configurations of the channel and of the drawn LNA core, the locked limits and the pending list |
 | doc/ | Datasheet, design review, design notes and plots |

@@ -60,11 +60,25 @@ current, and with it every unit sink of the ramp and the step, to (14 + code)/16
 nominal. Code 2 is nominal. The ratio of step to ramp, and so mid-scale, does not change
 with the code.
 
-The trim is set once per part. The code is the one that brings the code amplitude of a
-1 kHz sine as close to 117/128 of ideal as it can without exceeding it, which leaves room
-inside ±5 mV for the 10 LSB of untrimmed offset that the offset limits allow. The full
-scale at that code is 5 mV × 117 / (128 × ratio). The trim bench finds the code at each
-corner by simulation. Every other figure in this datasheet is taken at code 2.
+The trim is set once per part. The code is the lowest one whose code amplitude of a 1 kHz
+sine, in the band where it is larger, is at most 117/128 of ideal, which leaves room inside
+±5 mV for the 10 LSB of untrimmed offset that the offset limits allow. The full scale of
+each band at that code is 5 mV × 117 / (128 × ratio), with the ratio the fitted peak
+amplitude of that band's codes over 102.4. The trim bench finds the code at each corner by
+simulation, converting the sine in both bands. Every other figure in this datasheet is
+taken at code 2.
+
+| | tt | ss_cold | ff_hot | sf_cold | fs_hot |
+|---|---|---|---|---|---|
+| Code amplitude at code 2, LFP and AP | 0.997, 1.095 | 1.132, 1.237 | 0.875, 0.967 | 1.128, 1.229 | 0.884, 0.969 |
+| Trim code | 6 | 7 | 3 | 7 | 3 |
+| Full scale at the trim code, LFP and AP | 5.71, 5.20 mV | 5.28, 4.84 mV | 5.53, 5.02 mV | 5.30, 4.85 mV | 5.48, 5.01 mV |
+
+The AP band stands about 0.8 dB above the LFP band at 1 kHz, so it sets the code at every
+corner, and at ss_cold and sf_cold the 3-bit trim runs out of codes before the AP full
+scale reaches 5.0 mV. At the higher codes the comparator's crossing falls below ground near
+the top codes (−0.10 V at tt carried to count 255, −0.13 V at sf_cold), outside its
+budgeted range, while the codes still follow the sine. Both stand on signoff/pending.
 
 ## Performance
 
@@ -87,8 +101,12 @@ and 70 C within each corner, and cmrr and offset run 30 fixed-seed mismatch samp
 every corner. Power and the code amplitude are judged at tt only, and the logic rows run
 once, because no analog corner bears on them. The two stretch goals on the LNA are
 missed. Noise is the .noise estimate. Every row is taken with the full-scale trim at code
-2, except full_scale, which the trim bench takes at the code that its search picks. What
-is not met or not built is listed in signoff/pending.
+2, except full_scale_lfp and full_scale_ap, which the trim bench takes at the code that its
+search picks. The AP band stands 0.75 to 0.82 dB above the LFP band at 1 kHz, so the search
+picks on AP, and at ss_cold and sf_cold even the top code leaves the AP full scale under
+5.0 mV. That row is the one item on signoff/pending that fails, and the channel's
+configuration ends SIGNOFF OPEN. signoff/pending lists everything that is not met or not
+built.
 
 | Row | Limit | tt | ss_cold | ff_hot | sf_cold | fs_hot | Bench | From |
 |---|---|---|---|---|---|---|---|---|
@@ -105,8 +123,8 @@ is not met or not built is listed in signoff/pending.
 | Start-up (startup) | at most 100 us | 29.8 us | 77.1 us | 57.6 us | 62.1 us | 65.0 us | startup | extracted |
 | Band change, LFP to AP (mode_change_to_ap) | at most 100 us | 7.0 us | 7.2 us | 7.8 us | 8.5 us | 23.6 us | startup | extracted |
 | Band change, AP to LFP (mode_change_to_lfp) | at most 100 us | 3.4 us | 1.5 us | 11.9 us | 0.2 us | 94.8 us | startup | extracted |
-| AP gain change at full scale (ap_swing_gain) | at most 1 dB | 0.01 dB | 0.04 dB | 0.07 dB | 0.08 dB | 0.08 dB | swing | extracted |
-| AP distortion at full scale (ap_swing_distortion) | at most 4% | 0.91% | 0.75% | 0.93% | 0.65% | 1.17% | swing | extracted |
+| AP gain change at full scale (ap_swing_gain) | at most 1 dB | 0.02 dB | 0.03 dB | 0.08 dB | 0.08 dB | 0.08 dB | swing | extracted |
+| AP distortion at full scale (ap_swing_distortion) | at most 4% | 0.89% | 0.75% | 0.91% | 0.64% | 1.15% | swing | extracted |
 | Offset, mean of 30 samples (offset_mean) | −4 to 4 LSB | −0.30 LSB | 0.32 LSB | −0.84 LSB | 0.32 LSB | −1.19 LSB | offset | extracted |
 | Offset, sigma of 30 samples (offset_sigma) | at most 2 LSB | 0.75 LSB | 0.72 LSB | 0.74 LSB | 0.70 LSB | 0.91 LSB | offset | extracted |
 | Power, larger of the two bands (power) | at most 45 uW at tt | 34.7 uW | 28.5 uW, not judged | 42.8 uW, not judged | 31.7 uW, not judged | 43.4 uW, not judged | channel | extracted |
@@ -116,11 +134,12 @@ is not met or not built is listed in signoff/pending.
 | Step settling to 1% (lna_step_settling) | at most 74 us | 57.6 us | 67.7 us | 55.5 us | 69.0 us | 55.3 us | lna_step | extracted |
 | Step overshoot with SETTLE high (lna_settle_step_overshoot) | at most 8.8% | 0.001% | 0.251% | 0.060% | 0.001% | 0.043% | lna_step | extracted |
 | Step settling with SETTLE high (lna_settle_step_settling) | at most 3.1 us | 2.49 us | 2.04 us | 2.41 us | 2.91 us | 2.33 us | lna_step | extracted |
-| Full scale at the trim code (full_scale) | at least 5.0 mV | 5.18 mV, code 4 | 5.07 mV, code 6 | 5.25 mV, code 2 | 5.09 mV, code 6 | 5.20 mV, code 2 | trim | extracted |
-| LFP gain at 1 kHz from the model (model_gain) | 39 to 41 dB | 39.95 dB | 39.91 dB | 39.95 dB | 39.92 dB | 39.96 dB | model | model |
-| Model against transistors, LFP gain at 1 kHz (model_agreement) | at most 0.5 dB | 0.003 dB | 0.002 dB | 0.002 dB | 0.002 dB | 0.002 dB | model | model and extracted |
-| SNDR of a 1 kHz sine in AP mode, stretch (model_sndr) | none | 46.7 dB | 46.4 dB | 46.5 dB | 46.4 dB | 47.0 dB | model | model |
-| Failures of the logic bench around the model (logic_bench) | 0 | 0 of 547,651 checks | | | | | logic | RTL |
+| Full scale in LFP at the trim code (full_scale_lfp) | at least 5.0 mV | 5.71 mV, code 6 | 5.28 mV, code 7 | 5.53 mV, code 3 | 5.30 mV, code 7 | 5.48 mV, code 3 | trim | extracted |
+| Full scale in AP at the trim code (full_scale_ap) | at least 5.0 mV | 5.20 mV, code 6 | 4.84 mV, code 7, missed, pending | 5.02 mV, code 3 | 4.85 mV, code 7, missed, pending | 5.01 mV, code 3 | trim | extracted |
+| LFP gain at 1 kHz from the model (model_gain) | 39 to 41 dB | 39.95 dB | 39.92 dB | 39.95 dB | 39.92 dB | 39.96 dB | model | model |
+| Model against transistors, code amplitude of a 4 mV, 1 kHz sine in LFP at code 2 (model_agreement) | at most 0.5 dB | 0.051 dB | 0.063 dB | 0.077 dB | 0.036 dB | 0.037 dB | model | model and extracted |
+| SNDR of a 1 kHz sine in AP mode, with the LNA's distortion, stretch (model_sndr) | none | 41.8 dB | 44.0 dB | 40.6 dB | 44.5 dB | 40.5 dB | model | model |
+| Failures of the logic bench around the model, comparator delay none and two clocks (logic_bench) | 0 | 0 of 1,095,302 checks | | | | | logic | RTL |
 | Unknown outputs after reset, RTL and gate netlist (logic_reset) | 0 | 0 | | | | | reset | RTL |
 | Routing and DRC violations (flow_violations) | 0 | 0 | | | | | flow | routed |
 | Worst slack, slow corner, 5% derate (flow_slack_slow) | at least 0 ns | 0.157 ns | | | | | flow | routed |
@@ -148,50 +167,62 @@ applies to the analog figure alone.
 model/channel_model.sv is a real-number SystemVerilog model of the channel around the
 controller of rtl/controller.sv, which it instantiates. The LNA is a first-order high-pass
 and a first-order low-pass around a mid-band gain, stepped at every clock edge, with a
-white input noise from a seeded generator. The track-and-hold keeps the LNA output times
-its gain plus a pedestal at the hold edge. The top-plate difference then rises during
-STEP and falls during RAMP at the measured slopes, and COMP falls after the comparator's
-delay once that difference crosses the comparator's offset.
+white input noise from a seeded generator. In AP its output passes a memoryless
+polynomial, v + k2·v² + k3·v³ + k5·v⁵, that carries the LNA's measured distortion. The
+track-and-hold keeps the LNA output times its gain plus a pedestal at the hold edge. The
+top-plate difference then rises during STEP and falls during RAMP at the measured slopes,
+and COMP falls after the comparator's delay once that difference crosses the
+comparator's offset.
 
-The model bench (benches/model.py) sets its fourteen parameters at each corner from
-block runs at that corner: the LNA with its bias and the track-and-hold as load (.ac and
-.noise in both bands, extracted core), and the converter (bias, track-and-hold, ramp and
-comparator, schematic) over two frames and a DC sweep. It then runs the model in Icarus
-for gain_1k_db (a 1 kHz sine in LFP mode, fitted from the LNA output) and sndr_db (256
-codes of a sine near 1 kHz at 0.9 of full scale in AP mode, fitted by measure/sndr.py).
+The model bench (benches/model.py) sets its seventeen parameters at each corner from block
+runs at that corner: the LNA with its bias and the track-and-hold as load (.ac and .noise
+in both bands, and a full-scale 1 kHz transient in AP for the polynomial, extracted core),
+and the converter (bias, track-and-hold, ramp and comparator, schematic) over two frames
+and a DC sweep. It also runs the transistor channel at trim code 2 with a 4 mV, 1 kHz sine
+in LFP, and the model converts the same stimulus with its noise off. gain_error_db is the
+difference of the two fitted code amplitudes, in dB. The model then gives gain_1k_db (its
+LNA output at 1 kHz in LFP) and sndr_db (256 codes of a sine near 1 kHz at 0.9 of full
+scale in AP, with noise and distortion, fitted by measure/sndr.py).
 
 | Parameter | tt | ss_cold | ff_hot | sf_cold | fs_hot |
 |---|---|---|---|---|---|
 | LFP gain, high-pass, low-pass | 99.73, 2.83 Hz, 12.6 kHz | 99.48, 1.96 Hz, 10.6 kHz | 99.72, 4.19 Hz, 13.0 kHz | 99.58, 0.77 Hz, 10.4 kHz | 99.85, 5.28 Hz, 13.0 kHz |
-| AP gain, high-pass, low-pass | 113.8, 340 Hz, 9.15 kHz | 112.3, 291 Hz, 8.06 kHz | 115.9, 395 Hz, 9.05 kHz | 112.3, 275 Hz, 7.88 kHz | 116.5, 423 Hz, 8.98 kHz |
+| AP gain, high-pass, low-pass | 113.8, 340 Hz, 9.15 kHz | 112.2, 291 Hz, 8.06 kHz | 115.9, 395 Hz, 9.05 kHz | 112.3, 275 Hz, 7.88 kHz | 116.5, 423 Hz, 8.98 kHz |
 | Input noise density | 70.9 nV/√Hz | 66.9 nV/√Hz | 76.7 nV/√Hz | 65.7 nV/√Hz | 76.9 nV/√Hz |
+| AP polynomial k3, k5 | −0.152 V⁻², 0.106 V⁻⁴ | −0.136 V⁻², 0.107 V⁻⁴ | −0.148 V⁻², 0.096 V⁻⁴ | −0.121 V⁻², 0.099 V⁻⁴ | −0.070 V⁻², −0.175 V⁻⁴ |
 | Held gain | 1.012 | 1.007 | 1.023 | 1.007 | 1.024 |
 | Step and ramp slopes | 0.1004, 0.02508 V/us | 0.0878, 0.02189 V/us | 0.1149, 0.02881 V/us | 0.0883, 0.02202 V/us | 0.1140, 0.02869 V/us |
 | Comparator trip point and delay | 4.68 mV, 241 ns | 1.98 mV, 232 ns | 6.76 mV, 270 ns | 2.00 mV, 231 ns | 6.43 mV, 269 ns |
+| Code amplitude, transistors and model | 102.10, 102.70 | 115.92, 116.77 | 89.63, 90.43 | 115.53, 116.00 | 90.53, 90.91 |
 
-These come from `signoff sim signoff/dawrel.toml model` at each corner, one at a time. The
-gains are the mid-band gains of a first-order band fitted to each response, not its peak.
-The AP band's corners are close enough that such a band loses about 0.3 dB at its centre,
-so its gain of 113.8 (41.1 dB at tt) lies above the response's peak. The comparator's trip point is its static offset
-without mismatch, which moves with the input pair's skew.
+These come from the model bench in the CI sign-off run. The gains are the mid-band gains of
+a first-order band fitted to each response, not its peak. The AP band's corners are close
+enough that such a band loses about 0.3 dB at its centre, so its gain of 113.8 (41.1 dB at
+tt) lies above the response's peak. k2 is under 0.001 V⁻¹ at every corner. The
+comparator's trip point is its static offset without mismatch, which moves with the input
+pair's skew. The transistors' codes lag the model's by 1.4 to 1.9 degrees, because each
+hold capacitor pulls the LNA output as tracking starts and the LNA does not quite recover
+by the hold edge, a memory that the model leaves out.
 
-Two records too long for CI run on the model with the tt parameters, as make targets:
+Records too long for CI run as make targets with the tt parameters:
 
 | Record | Command | Result |
 |---|---|---|
-| 2048 codes of a 4.16 mV sine at 1005.9 Hz, AP mode | `make model-spectrum` | SNDR 46.8 dB, ENOB 7.48, largest other bin −69.7 dBFS |
-| Code transfer over the whole range | `make model-transfer` | no missing code, DNL within ±0.21 LSB except code 1 (−0.59 LSB), INL within ±0.59 LSB |
+| 2048 codes of a 4.16 mV sine at 1005.9 Hz, AP mode, model | `make model-spectrum` | SNDR 42.0 dB, ENOB 6.69, third harmonic −44.9 dBFS |
+| Code transfer over the whole range, LFP mode, model | `make model-transfer` | no missing code, DNL within ±0.21 LSB except code 1 (−0.59 LSB), INL within ±0.59 LSB |
+| 128 codes of a 4.16 mV sine at 1015.6 Hz, AP mode, transistors beside the model with its noise off | `make channel-sndr` | transistors 41.40 dB, model 42.35 dB |
 
 Code 1 is narrow because the comparator's delay, counted from its static trip, is 1.54
 clocks, while counting starts two clocks into the ramp. The model's converter is linear,
 so near the ends of the range its codes can differ from the transistors' by about half an
-LSB (the design notes give the detail).
+LSB, and the converter's own second and fifth harmonics, which the transistor record
+shows, are not in the model (the design notes give the detail).
 
 ## Controller
 
 The controller is checked three ways. The logic bench (tests/logic/channel_logic_tb.sv,
-`make logic-bench`) runs it inside the model with nominal, noise-free parameters and
-checks the outputs three times a clock against the frame table, SETTLE after reset and
+`make logic-bench`) runs it inside the model with nominal, noise-free parameters, once with
+no comparator delay and once with two whole clocks, and checks the outputs three times a clock against the frame table, SETTLE after reset and
 after each change of MODE, VALID, and every code from 0 to 255 against the code that the
 model's input asks for, including an input beyond full scale with no trip. The reset test
 (`make reset-bench`) fails on any unknown output after reset, on the RTL and on a generic

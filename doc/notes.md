@@ -1377,3 +1377,24 @@ third harmonic at −44.9 dBFS the largest bin besides the tone, the fifth at �
 the second at −84.2 dBFS. `make model-transfer` runs in LFP, where the polynomial is left
 out, and was not rerun.
 
+## CPU time after the model and trim changes
+
+From the CI run of .ci/run on a clean clone at 170b697 (8 cores, empty HOME), which ended
+SIGNOFF OPEN for the channel, with full_scale_ap the only failing row and on the pending
+list, and SIGNOFF PASS for the LNA core. It took 27.7 minutes of wall time and 134 minutes
+of CPU.
+
+| Bench | Slowest corner | ngspice CPU | Runs |
+|---|---|---|---|
+| trim | sf_cold | 345 s | four channel runs of 78 to 89 s (both bands, code 2 and the pick) and the .ac run |
+| model | ss_cold | 147 s | lfp, ap, swing, converter and comparator runs, and the channel at code 2 (92 s) |
+| channel-sndr record, outside CI | tt | 706 s | the channel in AP over 8.4 ms |
+
+The sign-off's rows took 1015 s and its faults 600 s. Each fault runs its row on one core,
+so ramp_slope_from_step ran the model bench at the five corners one after another and
+set the fault phase's length, while the other four faults ended within a minute. The model
+bench now runs the transistor channel beside its block runs in a second ngspice process.
+At ss_cold that cut its wall time from about 150 s to 89 s (`signoff sim` at ss_cold, same
+figures), which shortens that fault by about five minutes; the whole of CI was not rerun for
+this change.
+
