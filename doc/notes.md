@@ -1395,6 +1395,15 @@ so ramp_slope_from_step ran the model bench at the five corners one after anothe
 set the fault phase's length, while the other four faults ended within a minute. The model
 bench now runs the transistor channel beside its block runs in a second ngspice process.
 At ss_cold that cut its wall time from about 150 s to 89 s (`signoff sim` at ss_cold, same
-figures), which shortens that fault by about five minutes; the whole of CI was not rerun for
-this change.
+figures). The CI run of .ci/run on a clean clone at fb8ea70, with that change, took 24.8
+minutes of wall time and 138 minutes of CPU: the rows 1049 s, the faults 393 s. Every
+figure of the channel's sign-off was the same as at 170b697, the channel ended SIGNOFF OPEN
+with full_scale_ap alone failing and on the pending list, the LNA core SIGNOFF PASS, and all
+six faults were caught.
+
+Two traps met while writing the trim bench's tests. ngspice's `sw` switch stayed open in the
+operating point with its control at 1.8 V against vt = 0.9 V, so the test of the phase
+measurement makes its known high-pass with a polynomial controlled current source. And
+`signoff sim` empties a bench's run folder each time it runs, so a folder to be kept must
+be copied first.
 
