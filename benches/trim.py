@@ -2,7 +2,6 @@
 import math
 import os
 import re
-import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -214,11 +213,6 @@ def fit(code, waves, folder, vdd, band="lfp", band_gain=1.0):
     return read_fit(report, MAX_RESIDUAL_LSB, "code_ratio")
 
 
-def cpu_seconds():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
 def signoff_environment():
     """The run folder, header, netlist and supply that signoff gives a command bench."""
     try:
@@ -253,11 +247,10 @@ def main():
     def measure(code):
         ratios = {}
         for band in BANDS:
-            start = cpu_seconds()
             waves = simulate(code, folder, header, netlist, band, start_phases[band])
             ratios[band], residuals[code, band] = fit(code, waves, folder, vdd, band, band_gains[band])
-            print(f"{band} at code {code}: code ratio {ratios[band]:.5f}, residual {residuals[code, band]:.3f} LSB, "
-                  f"{cpu_seconds() - start:.0f} s of CPU", file=sys.stderr)
+            print(f"{band} at code {code}: code ratio {ratios[band]:.5f}, residual {residuals[code, band]:.3f} LSB",
+                  file=sys.stderr)
         return ratios
 
     try:
