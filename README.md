@@ -100,12 +100,13 @@ transistor channel at trim code 2 with the channel bench's 4 mV, 1 kHz sine in L
 the model converts the same stimulus from the bench's own block runs, so a slip in the
 model's equations fails model_agreement (the planted slip reads 12 dB). The model's LNA
 carries the distortion that its own swing run measures, so its SNDR includes it. On the
-model's SNDR tone at tt the transistor channel reads 41.40 dB and the model, with its noise
-off, 42.35 dB (`make channel-sndr`, a run outside CI).
+model's SNDR tone at tt the transistor channel (extracted LNA core, the other blocks on
+their schematics) reads 41.40 dB and the model, with its noise off, 42.35 dB (`make
+channel-sndr`, a run outside CI, recorded in the design notes).
 
 No row bounds the band's flatness yet. The ap and lfp benches print peaking_db, each
 band's highest gain over the LFP gain at 1 kHz: 0.70 to 0.90 dB in LFP and 0.80 to 1.02 dB
-in AP over the corners and ends, from the same CI run.
+in AP over the corners and ends, on the extracted LNA core, from the same CI run.
 
 ### The drawn LNA core
 
