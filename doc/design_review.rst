@@ -234,12 +234,13 @@ Review of the signed-off channel
 --------------------------------
 
 The channel that first signed off was reviewed again from its netlists, benches, layout,
-model and logic. The rows below are the findings that the model, the trim, the logic
-bench and the fault mix answer. That review numbers its own findings from S1 again, so
-its S1 to S3 are not the S1 to S3 above. A review of the revised plan against its budgets
-added P2 and P5. The findings on the LNA's noise, flatness, mismatch and layout (S3's band,
-S4 to S10, S13, S14) and on the comparator (S6) are answered by the LNA's rebuild and the
-drawing of the converter, and have no row here yet.
+model and logic. The rows below are the findings that the model, the trim, the logic bench
+and the fault mix answer, and one on the documents (D1). That review numbers its own
+findings from S1 again, so its S1 to S3 are not the S1 to S3 above. A review of the
+revised plan against its budgets added P2 and P5. The findings on the LNA's noise,
+flatness, mismatch and layout (S3's band, S4 to S10, S13, S14) and on the comparator (S6)
+are answered by the LNA's rebuild and the drawing of the converter, and have no row here
+yet.
 
 .. list-table::
    :header-rows: 1
@@ -314,4 +315,10 @@ drawing of the converter, and have no row here yet.
        netlist slip fails ap_lowpass, a small-signal row.
      - CPU time of each bench at its slowest corner (Design notes, CPU time after the model
        and trim changes).
+   * - D1
+     - Documents gave codes after SETTLE and band-change times that hold at zero input
+       only, left start-up undefined, and said band corners hold over mismatch.
+     - minor
+     - The datasheet, README and controller comment now say so.
+     - none; documents only.
 

@@ -108,7 +108,7 @@ module controller (
   // SETTLE
   // SETTLE falls only at a frame start. The frame that starts with its fall is
   // not converted, because the LNA is still settling from the switches' release
-  // at its hold edge. A code is good once SETTLE has been low for two frames.
+  // at its hold edge. A code is given once SETTLE has been low for two frames.
   logic settle_extend;  // hold SETTLE through the next whole frame
   logic settle_before;  // SETTLE during the frame before the last
   logic code_good;  // the last frame converted with SETTLE low since a frame start

@@ -5,7 +5,8 @@ electrodes by 100 and converts it to 8-bit codes at 20 kS/s, with a full scale o
 the input. A mode pin selects the action-potential band (AP, high-pass corner near 300 Hz)
 or the local-field-potential band (LFP, corner near 2 Hz). The LNA's feedback resistors are
 PMOS pseudo-resistors whose gates follow their own terminals and are tuned by a replica
-bias, so each band's corner holds from 0 to 70 C and across process.
+bias, so each band's corner holds from 0 to 70 C at every process corner. It is not held
+over local mismatch, and in a mismatch run some samples fall outside the band's window.
 
 ```
             electrode model                LNA core                       track-and-hold          comparator
@@ -57,9 +58,9 @@ built.
 | CMRR at 1 kHz, worst of 30 samples (cmrr) | at least 50 dB | 66.5 dB | 64.2 dB | 65.3 dB | 66.1 dB | 64.0 dB | cmrr | extracted |
 | Differential phase margin, worst state (dm_stability) | at least 60 deg | 91.2 deg | 80.3 deg | 91.2 deg | 91.2 deg | 91.1 deg | loop | schematic |
 | Common-mode phase margin, worst state (cm_stability) | at least 60 deg | 71.0 deg | 77.9 deg | 68.2 deg | 74.2 deg | 65.7 deg | loop | schematic |
-| Start-up (startup) | at most 100 us | 29.8 us | 77.1 us | 57.6 us | 62.1 us | 65.0 us | startup | extracted |
-| Band change, LFP to AP (mode_change_to_ap) | at most 100 us | 7.0 us | 7.2 us | 7.8 us | 8.5 us | 23.6 us | startup | extracted |
-| Band change, AP to LFP (mode_change_to_lfp) | at most 100 us | 3.4 us | 1.5 us | 11.9 us | 0.2 us | 94.8 us | startup | extracted |
+| Start-up, bias currents within 5 %, VTUNE within 10 mV, LNA input and output common mode within 20 mV (startup) | at most 100 us | 29.8 us | 77.1 us | 57.6 us | 62.1 us | 65.0 us | startup | extracted |
+| Band change, LFP to AP, VTUNE and unit gates within 10 mV, zero input (mode_change_to_ap) | at most 100 us | 7.0 us | 7.2 us | 7.8 us | 8.5 us | 23.6 us | startup | extracted |
+| Band change, AP to LFP, VTUNE and unit gates within 10 mV, zero input (mode_change_to_lfp) | at most 100 us | 3.4 us | 1.5 us | 11.9 us | 0.2 us | 94.8 us | startup | extracted |
 | AP gain change at full scale (ap_swing_gain) | at most 1 dB | 0.02 dB | 0.03 dB | 0.08 dB | 0.08 dB | 0.08 dB | swing | extracted |
 | AP distortion at full scale (ap_swing_distortion) | at most 4% | 0.89% | 0.75% | 0.91% | 0.64% | 1.15% | swing | extracted |
 | Offset, mean of 30 samples (offset_mean) | −4 to 4 LSB | −0.30 LSB | 0.32 LSB | −0.84 LSB | 0.32 LSB | −1.19 LSB | offset | extracted |
